@@ -1,0 +1,32 @@
+* maumuxstat bias error: WE1 on the readout at 550 nA, WE2 and WE3 held
+.include $ROOT/channel.spice
+.include $ROOT/benches/electrodes.spice
+.include $ROOT/benches/levels.spice
+.include $ROOT/benches/select_we1.spice
+
+vdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
+xlevels vref vwe 0 levels
+iibias vdda ibias 1u
+
+xcell we1 we2 we3 re ce dl1 dl2 dl3 0 electrodes rw1=1meg rw2=1meg rw3=1meg cdl_ce=12u
+xch we1 we2 we3 re ce vref vwe ibias fout
++ sel1 sel2 sel3 hold1 hold2 hold3 park on run sink vdda 0 vddd channel
+xctl sel1 sel2 sel3 hold1 hold2 hold3 park on run sink 0 select_we1 run_at=10u
+
+.tran 20n 200u
+
+.control
+set num_threads=1
+save v(we1) v(we2) v(we3) v(re)
+run
+
+* bias is V(WE) - V(RE) - (vwe - vref), at the worst of the three pads
+meas tran b1 avg v(we1,re) from=180u to=200u
+meas tran b2 avg v(we2,re) from=180u to=200u
+meas tran b3 avg v(we3,re) from=180u to=200u
+
+set numdgt=10
+print b1 b2 b3 > bias.dat
+.endc
+.end

@@ -1,0 +1,64 @@
+* maumuxstat wake: active, 10 ms of power-down, wake, all electrodes at 1 MOhm
+.include $ROOT/channel.spice
+.include $ROOT/benches/electrodes.spice
+.include $ROOT/benches/levels.spice
+.include $ROOT/benches/sequencer.spice
+
+vdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
+xlevels vref vwe 0 levels
+
+* the bias generator stops while the channel is down
+iibias vdda ibias pwl(0 1u 305u 1u 306u 0 10.3m 0 10.301m 1u)
+
+xcell we1 we2 we3 re ce dl1 dl2 dl3 0 electrodes rw1=1meg rw2=1meg rw3=1meg cdl_ce=12u
+.ic v(we1)=1.35 v(we2)=1.35 v(we3)=1.35 v(dl1)=0.8 v(dl2)=0.8 v(dl3)=0.8
++ v(re)=0.8 v(ce)=0.635
+
+xch we1 we2 we3 re ce vref vwe ibias fout
++ sel1 sel2 sel3 hold1 hold2 hold3 park on run sink vdda 0 vddd channel
+
+* logic inputs: clk 1 MHz, WE1 selected, power-down from 300 us to 10.305 ms
+vclk clk_s 0 pulse(0 {vddd} 0.5u 1n 1n 0.499u 1u)
+rclk clk_s clk 50
+vrst rst_s 0 pwl(0 0 2u 0 2.001u {vddd})
+rrst rst_s rst_n 50
+vpd pd_s 0 pwl(0 0 300u 0 300.001u {vddd} 10.305m {vddd} 10.305001m 0)
+rpd pd_s pd_req 50
+vlow low 0 0
+vhigh high 0 {vddd}
+
+xseq clk rst_n pd_req low low low
++ low low high high low low low low low low high low low low fout
++ sel1 sel2 sel3 hold1 hold2 hold3 park on run sink valid 0 sequencer_cosim
+
+.tran 20n 11m
+
+.control
+set num_threads=1
+set numdgt=10
+save v(fout) v(we1) v(we2) v(we3) v(re) i(vdda)
+run
+
+let wake_at = 10.305e-3
+meas tran count_at when v(fout)=0.6 rise=1 td=10.305m
+meas tran active avg i(vdda) from=200u to=290u
+meas tran down avg i(vdda) from=9.3m to=10.3m
+let active_a = -active
+let pd_a = -down
+
+* bias settles when it stays within 1 mV of its final value
+foreach pad 1 2 3
+  meas tran final{$pad} avg v(we{$pad},re) from=10.98m to=11m
+  let error{$pad} = abs(v(we{$pad}) - v(re) - final{$pad})
+  meas tran peak{$pad} max error{$pad} from=10.305m to=11m
+  if peak{$pad} > 1e-3
+    meas tran settle{$pad} when error{$pad}=1e-3 cross=last
+  else
+    let settle{$pad} = wake_at
+  end
+end
+
+print wake_at count_at settle1 settle2 settle3 active_a pd_a > wake.dat
+.endc
+.end

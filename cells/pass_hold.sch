@@ -1,0 +1,15 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {ipin.sym} -400 -200 0 0 {name=p1 lab=gate}
+C {iopin.sym} -400 -160 0 0 {name=p2 lab=src}
+C {iopin.sym} -400 -120 0 0 {name=p3 lab=drn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=src}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=gate}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=drn}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=src}
+T {hold pass: long L keeps VSG near 0.5 V at 11 nA} 50 -20 0 0 0.2 0.2 {}

@@ -1,0 +1,30 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -60 -20 60 -20 60 80 -60 80 -60 -20 {}
+B 5 77.5 -2.5 82.5 2.5 {name=a dir=inout}
+B 5 77.5 17.5 82.5 22.5 {name=b dir=inout}
+B 5 -82.5 -2.5 -77.5 2.5 {name=en dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=enb dir=in}
+B 5 77.5 37.5 82.5 42.5 {name=vdda dir=inout}
+B 5 77.5 57.5 82.5 62.5 {name=vssa dir=inout}
+L 4 60 0 80 0 {}
+T {a} 55 -6 0 1 0.2 0.2 {}
+L 4 60 20 80 20 {}
+T {b} 55 14 0 1 0.2 0.2 {}
+L 4 -80 0 -60 0 {}
+T {en} -55 -6 0 0 0.2 0.2 {}
+L 4 -80 20 -60 20 {}
+T {enb} -55 14 0 0 0.2 0.2 {}
+L 4 60 40 80 40 {}
+T {vdda} 55 34 0 1 0.2 0.2 {}
+L 4 60 60 80 60 {}
+T {vssa} 55 54 0 1 0.2 0.2 {}
+T {@symname} -40 85 0 0 0.25 0.25 {}
+T {@name} -40 -35 0 0 0.25 0.25 {}

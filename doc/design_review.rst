@@ -1,0 +1,126 @@
+Design review
+=============
+
+The plan of the channel was read against the specification before any circuit was drawn,
+by working concrete cases through it: headroom, range, stability and start-up at the worst
+corner, the logic's sequences, and the budgets. Each fault below was shown by such a case,
+and the plan was changed before the first schematic. A second reading of the plan later
+added the last three rows. No limit of the specification was eased for any of them.
+
+The last column names the bench or run that covers each case. A row whose part is not
+built yet names the bench that will cover it and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A five-transistor OTA with a PMOS input stops near vwe + VSG (about 2.0 V), while
+       the pass gate must reach 2.3 V (readout at 5.5 nA) to 3.3 V (hold at 11 nA, fast
+       corner, 3.6 V). The loop rails and a 10 or 100 MOhm pad is driven up by volts.
+     - serious
+     - we_reg is a folded cascode whose output swings from 0.3 V to vdda - 0.3 V, and the
+       hold pass device has a longer channel.
+     - ``ota_margin`` bench (own row, every corner), linearity and loops rows
+   * - 2
+     - With 60 dB of regulator gain the systematic offset is 2 to 4 mV, and the readout
+       recharges an arriving electrode with 1.2 uF x (190 Ohm + 1/(A0 gm)), 17.6 ms at
+       5.5 nA, so a reading 3.5 ms after a channel change is still 7 times too high.
+     - serious
+     - 90 dB or more of DC gain at every corner, and a settle time derived from A0 and gm.
+     - bias row; channel-change bench at 100 MOhm (not built yet)
+   * - 3
+     - The PMOS pass can only push. An electrode that arrives above the readout's target
+       (half of all dies) falls only by its own cell current, 0.74 s for 3.4 mV at 5.5 nA.
+       The hold bus has the same fault for a deselected electrode.
+     - serious
+     - A class-B NMOS sink in we_reg, off in regulation, with 50 pA or less of leakage at
+       the fast corner and 70 C.
+     - channel row; channel-change bench in both step directions (not built yet)
+   * - 4
+     - 20 kOhm switches drop 0.48 V at the 24 uA wake recharge, beyond the headroom. Held
+       pads sit 11 mV below the hold bus at 550 nA and recharge with a 24 ms time constant
+       after wake.
+     - serious
+     - Force switch 2 kOhm or less and hold switch 200 Ohm or less at ss, 0 C, 3.0 V. The
+       force drop is part of the headroom sum, and bias is judged at the worst pad.
+     - wake rows at every corner, hold_excursion stretch row
+   * - 5
+     - vdda rises before vddd on a microcontroller. Every level shifter, pd among them,
+       powers up at random with ibias off and the pass gates low, so a closed hold switch
+       pushes about 100 uA into an electrode and moves it 0.4 V in 5 ms.
+     - serious
+     - vddd_ok holds every shifter in its safe state (switches open, power-down asserted,
+       pass gates at vdda) while vddd is below about 0.8 V.
+     - power-up bench with vddd and ibias at 0 and both states of every shifter
+   * - 6
+     - The control amplifier was budgeted at CE, but it senses RE, which from CE sees a
+       pole near 227 Hz and a zero near 700 Hz. A 1 kHz crossover lands near 38 degrees.
+     - serious
+     - The CA is budgeted at RE with its crossover at 3 kHz or above, each loop is broken
+       by Tian's method with the others closed, and the gain margin below crossover is
+       checked too.
+     - loops row at 1 and 110 MOhm, CE double layer 1.2 and 12 uF
+   * - 7
+     - At wake the selected electrode recharges at 24 uA, so the converter runs near 3 MHz
+       and a toggle synchroniser on a 1 MHz clock misses edges for about 0.5 ms.
+     - serious
+     - valid stays low for the programmed settle time after wake, the converter count is a
+       3-bit Gray code with overrange, and count_start_us is the first period that
+       reaches the counter.
+     - wake_count row; sequencer bench (not built yet)
+   * - 8
+     - cycles[23:0] overflows at 110 MOhm for gate_log2 of 14 or more at 1 MHz.
+     - moderate
+     - cycles saturates and timeout rises.
+     - sequencer bench (not built yet)
+   * - 9
+     - A fixed cascode bias has almost no window from 5.5 nA to the 24 to 50 uA wake
+       recharge at ss, 0 C.
+     - moderate
+     - The window covers 5.5 to 550 nA at every corner, and the input device may leave
+       saturation at the recharge within the headroom sum.
+     - linearity row at ss, wake rows at ss
+   * - 10
+     - The regulators' offset difference at 3 sigma is 3 x sqrt(0.8^2 + 0.8^2) = 3.4 mV,
+       not 2 mV.
+     - moderate
+     - Corrected, and the settle time recomputed from it.
+     - channel-change bench (not built yet)
+   * - 11
+     - At 5.5 nA the double layer turns the regulators' voltage noise into about 6 nA rms
+       of demand over the loop's 200 Hz, more than the cell current. The pass cuts off
+       when the demand goes negative, the sink takes current that bypasses the mirror,
+       and the mean mirror current reads high by the mean sink current. Transients are
+       silent and .noise is linear, so no row sees it.
+     - serious
+     - The sequencer keeps the readout sink enabled only while settling and turns it off
+       before counting starts, so that charge balance keeps the mean correct.
+     - 5.5 nA transient bench with injected noise of the budgeted spectrum (not built yet)
+   * - 12
+     - The longest settle, 255 x 64 clk cycles, is 16.3 ms at 1 MHz and 1.6 ms at 10 MHz.
+       First power-up with empty double layers needs about 20 ms, and a channel change to
+       a 5.5 nA electrode at 10 MHz still carries 14 nA of recharge after 1.6 ms, so a
+       wrong result can be marked valid.
+     - serious
+     - Not fixed yet. The settle register must cover at least 50 ms at 10 MHz (a wider
+       register or a prescaler), with its own setting for first power-up.
+     - sequencer bench (not built yet)
+   * - 13
+     - Bias error and noise are held on the extracted core, but both rows sit in the
+       configuration of kind models, which simulates schematics. A drawn core whose
+       extraction misses the bias limit would pass unnoticed.
+     - serious
+     - A configuration of kind analog for the drawn core runs the bias and noise benches
+       with the extracted we_reg and mirror in the channel, at every corner, against the
+       same limits.
+     - analog configuration of the drawn core (not built yet)
+
+Figures that were recomputed and held: noise 30 pA, bias error 3.9 mV, linearity 0.43 % of
+reading with a 1/f^2-weighted fit (8 % unweighted), active current about 49 uA, and a 6.9 pF
+integrating capacitor within one MIM's 5,625 um2.

@@ -1,0 +1,162 @@
+# Bench figures from the raw measurements that a deck prints to NAME.dat
+#
+# A deck prints "name = value" lines (ngspice's print) into $SIGNOFF_DIR/BENCH.dat, and
+# this script turns them into the figures that the specification judges.
+
+namespace eval figures {
+    variable design_gain 181.8e9
+    variable bias_target 0.55
+}
+
+proc figures::read_values {path} {
+    if {![file readable $path]} {
+        error "figures: no measurement file $path"
+    }
+    set channel [open $path r]
+    set values [dict create]
+    while {[gets $channel line] >= 0} {
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$} $line -> name value]
+            || ![string is double -strict $value]} {
+            close $channel
+            error "figures: unreadable line '$line' in $path"
+        }
+        dict set values $name $value
+    }
+    close $channel
+    return $values
+}
+
+proc figures::need {values args} {
+    set result {}
+    foreach name $args {
+        if {![dict exists $values $name]} {
+            error "figures: measurement $name is missing"
+        }
+        lappend result [dict get $values $name]
+    }
+    return $result
+}
+
+# the value of largest magnitude, with its sign
+proc figures::worst_signed {list} {
+    set worst [lindex $list 0]
+    foreach value $list {
+        if {abs($value) > abs($worst)} { set worst $value }
+    }
+    return $worst
+}
+
+proc figures::largest {list} {
+    set largest [lindex $list 0]
+    foreach value $list {
+        if {$value > $largest} { set largest $value }
+    }
+    return $largest
+}
+
+proc figures::print {name value} {
+    puts "$name = [format %.6g $value]"
+}
+
+# bias of each pad against the reference, in mV
+proc figures::bias {values} {
+    variable bias_target
+    set errors {}
+    foreach pad {1 2 3} {
+        lassign [need $values b$pad] bias
+        set error [expr {1000.0 * ($bias - $bias_target)}]
+        print bias_we${pad}_mv $error
+        lappend errors $error
+    }
+    print bias_error_mv [worst_signed $errors]
+}
+
+# frequency per cell current of each electrode, against the design gain and the mean
+proc figures::channel {values} {
+    variable design_gain
+    set gains {}
+    foreach {pad periods resistance} {1 8 1e6 2 8 2e6 3 8 10e6} {
+        lassign [need $values fa$pad fb$pad vw$pad] start end voltage
+        if {$end <= $start || $voltage <= 0} {
+            error "figures: channel $pad has no valid period or current"
+        }
+        set frequency [expr {$periods / ($end - $start)}]
+        set current [expr {$voltage / $resistance}]
+        print f_we${pad}_khz [expr {$frequency / 1000.0}]
+        print i_we${pad}_na [expr {$current * 1e9}]
+        lappend gains [expr {$frequency / $current}]
+    }
+    set mean [expr {([lindex $gains 0] + [lindex $gains 1] + [lindex $gains 2]) / 3.0}]
+    set design {}
+    set spread {}
+    foreach gain $gains {
+        lappend design [expr {100.0 * abs($gain / $design_gain - 1)}]
+        lappend spread [expr {100.0 * abs($gain / $mean - 1)}]
+    }
+    print gain_error_pct [largest $design]
+    print mux_error_pct [largest $spread]
+
+    set excursions {}
+    foreach change {1 2} {
+        lassign [need $values hold_before$change hold_max$change hold_min$change] before high low
+        lappend excursions [expr {1000.0 * ($high - $before)}] [expr {1000.0 * ($before - $low)}]
+    }
+    print hold_excursion_mv [largest $excursions]
+}
+
+# wake: the last pad to settle, and the first converter period after wake
+proc figures::wake {values} {
+    lassign [need $values wake_at count_at settle1 settle2 settle3 active_a pd_a] \
+        wake count settle1 settle2 settle3 active pd
+    set settled [largest [list $settle1 $settle2 $settle3]]
+    print bias_settle_us [expr {1e6 * ($settled - $wake)}]
+    print count_start_us [expr {1e6 * ($count - $wake)}]
+    print active_current_ua [expr {1e6 * $active}]
+    print pd_current_na [expr {1e9 * $pd}]
+}
+
+# distance of each regulator's output from its swing limits, 0.3 V from either rail
+proc figures::margin {values} {
+    lassign [need $values supply gate_readout gate_hold] supply readout hold
+    set margins {}
+    foreach {name gate} [list readout $readout hold $hold] {
+        set low [expr {1000.0 * ($gate - 0.3)}]
+        set high [expr {1000.0 * ($supply - 0.3 - $gate)}]
+        print ${name}_margin_mv [expr {$low < $high ? $low : $high}]
+        lappend margins [expr {-$low}] [expr {-$high}]
+    }
+    print ota_margin_mv [expr {-[largest $margins]}]
+}
+
+proc figures::main {bench path} {
+    set values [read_values $path]
+    switch -- $bench {
+        bias    { bias $values }
+        channel { channel $values }
+        wake    { wake $values }
+        margin  { margin $values }
+        default { error "figures: no bench $bench" }
+    }
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "figures.tcl"} {
+    if {[llength $argv] < 1 || [llength $argv] > 2} {
+        puts stderr "usage: tclsh scripts/figures.tcl BENCH ?measurement file?"
+        exit 2
+    }
+    set bench [lindex $argv 0]
+    if {[llength $argv] == 2} {
+        set path [lindex $argv 1]
+    } elseif {[info exists env(SIGNOFF_DIR)]} {
+        set path [file join $env(SIGNOFF_DIR) $bench.dat]
+    } else {
+        puts stderr "figures: no measurement file and no SIGNOFF_DIR"
+        exit 2
+    }
+    if {[catch {figures::main $bench $path} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

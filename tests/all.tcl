@@ -1,0 +1,17 @@
+# Runs every *.test file here; exits non-zero when any test fails
+package require tcltest 2.5
+namespace import ::tcltest::*
+configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 {*}$argv
+
+set passed 0
+set failed 0
+# counts are cumulative in one process, so the last call holds the totals
+proc ::tcltest::cleanupTestsHook {} {
+    variable numTests
+    set ::passed $numTests(Passed)
+    set ::failed $numTests(Failed)
+}
+
+runAllTests
+puts "tests: $passed passed, $failed failed"
+exit [expr {$failed > 0 || $passed == 0}]

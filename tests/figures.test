@@ -1,0 +1,72 @@
+# Tests of the bench figures
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. scripts figures.tcl]
+
+set cases [file join [file dirname [info script]] cases]
+
+proc run_figures {bench path} {
+    exec [info nameofexecutable] \
+        [file join [file dirname [info script]] .. scripts figures.tcl] $bench $path
+}
+
+proc figure {output name} {
+    if {![regexp "(?n)^$name = (\\S+)$" $output -> value]} {
+        error "no $name in output"
+    }
+    return $value
+}
+
+test worst-signed {the largest magnitude keeps its sign, in either order} -body {
+    list [figures::worst_signed {1.0 -3.0 2.0}] [figures::worst_signed {2.0 -3.0 1.0}] \
+        [figures::worst_signed {-1.0 3.0 -2.0}]
+} -result {-3.0 -3.0 3.0}
+
+test largest {largest of unequal values, in either order} -body {
+    list [figures::largest {0.2 0.9 0.5}] [figures::largest {0.9 0.5 0.2}] [figures::largest {0.5 0.2 0.9}]
+} -result {0.9 0.9 0.9}
+
+# pads at 0.5512, 0.5478 and 0.5531 V: errors 1.2, -2.2 and 3.1 mV
+test bias-known {signed worst pad of the bias bench} -body {
+    set output [run_figures bias [file join $cases figures_bias.dat]]
+    list [figure $output bias_we2_mv] [figure $output bias_error_mv]
+} -result {-2.2 3.1}
+
+# 8 periods in 80 and 160 us at 550 and 275 nA give 181.82 Hz/nA. WE3 runs at 10.1 kHz
+# at 55 nA, 183.64 Hz/nA: 1.010 % above the design gain and 0.664 % above the mean.
+test channel-known {gain and spread of the channel bench} -body {
+    set output [run_figures channel [file join $cases figures_channel.dat]]
+    list [format %.3f [figure $output gain_error_pct]] [format %.3f [figure $output mux_error_pct]] \
+        [format %.2f [figure $output hold_excursion_mv]]
+} -result {1.010 0.664 2.50}
+
+test wake-known {last pad to settle and the first converter period} -body {
+    set output [run_figures wake [file join $cases figures_wake.dat]]
+    list [figure $output bias_settle_us] [figure $output count_start_us] \
+        [figure $output active_current_ua] [figure $output pd_current_na]
+} -result {120 18 55 42}
+
+# readout gate 2.45 V and hold gate 2.80 V on 3.3 V: margins 550 and 200 mV
+test margin-known {the least distance from the swing limits} -body {
+    set output [run_figures margin [file join $cases figures_margin.dat]]
+    list [figure $output readout_margin_mv] [figure $output hold_margin_mv] [figure $output ota_margin_mv]
+} -result {550 200 200}
+
+test margin-low {a gate below the lower limit gives a negative margin} -body {
+    set output [run_figures margin [file join $cases figures_margin_low.dat]]
+    figure $output ota_margin_mv
+} -result -100
+
+test read-missing {a missing file fails} -body {
+    figures::main bias [file join $cases no_such_file.dat]
+} -returnCodes error -match glob -result {figures: no measurement file*}
+
+test read-garbled {a garbled line fails} -body {
+    figures::main bias [file join $cases figures_garbled.dat]
+} -returnCodes error -match glob -result {figures: unreadable line*}
+
+test read-incomplete {a missing measurement fails} -body {
+    figures::main channel [file join $cases figures_bias.dat]
+} -returnCodes error -match glob -result {figures: measurement * is missing}
+
+cleanupTests
