@@ -32,11 +32,11 @@ xlrun run_b run_h run_hb ok vddd vdda vssa ls_up
 xlsink sink_b sink_h sink_hb ok vddd vdda vssa ls_up
 
 * bias and control amplifier
-xbias ibias pd_h ib_ca ib_rd ib_hd ib_mir ib_cmp vdda vssa bias
+xbias ibias pd_h ib_ca ib_rd ib_hd ib_cmp vdda vssa bias
 xca vref re ce ib_ca pd_h vdda vssa ca
 
 * readout: mirror, pass, regulator
-xmirror mir_in cint ib_mir pd_h vdda vssa mirror
+xmirror mir_in cint pd_h vdda vssa mirror
 xpassrd gate_rd mir_in fbus pass_read
 xregrd vwe rsense gate_rd fbus sink_h ib_rd pd_h vdda vssa we_reg
 

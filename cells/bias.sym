@@ -7,16 +7,15 @@ template="name=x1"
 V {}
 S {}
 E {}
-P 4 5 -60 -20 60 -20 60 160 -60 160 -60 -20 {}
+P 4 5 -60 -20 60 -20 60 140 -60 140 -60 -20 {}
 B 5 77.5 -2.5 82.5 2.5 {name=ibias dir=inout}
 B 5 -82.5 -2.5 -77.5 2.5 {name=pd dir=in}
 B 5 77.5 17.5 82.5 22.5 {name=ib_ca dir=inout}
 B 5 77.5 37.5 82.5 42.5 {name=ib_rd dir=inout}
 B 5 77.5 57.5 82.5 62.5 {name=ib_hd dir=inout}
-B 5 77.5 77.5 82.5 82.5 {name=ib_mir dir=inout}
-B 5 77.5 97.5 82.5 102.5 {name=ib_cmp dir=inout}
-B 5 77.5 117.5 82.5 122.5 {name=vdda dir=inout}
-B 5 77.5 137.5 82.5 142.5 {name=vssa dir=inout}
+B 5 77.5 77.5 82.5 82.5 {name=ib_cmp dir=inout}
+B 5 77.5 97.5 82.5 102.5 {name=vdda dir=inout}
+B 5 77.5 117.5 82.5 122.5 {name=vssa dir=inout}
 L 4 60 0 80 0 {}
 T {ibias} 55 -6 0 1 0.2 0.2 {}
 L 4 -80 0 -60 0 {}
@@ -28,12 +27,10 @@ T {ib_rd} 55 34 0 1 0.2 0.2 {}
 L 4 60 60 80 60 {}
 T {ib_hd} 55 54 0 1 0.2 0.2 {}
 L 4 60 80 80 80 {}
-T {ib_mir} 55 74 0 1 0.2 0.2 {}
+T {ib_cmp} 55 74 0 1 0.2 0.2 {}
 L 4 60 100 80 100 {}
-T {ib_cmp} 55 94 0 1 0.2 0.2 {}
+T {vdda} 55 94 0 1 0.2 0.2 {}
 L 4 60 120 80 120 {}
-T {vdda} 55 114 0 1 0.2 0.2 {}
-L 4 60 140 80 140 {}
-T {vssa} 55 134 0 1 0.2 0.2 {}
-T {@symname} -40 165 0 0 0.25 0.25 {}
+T {vssa} 55 114 0 1 0.2 0.2 {}
+T {@symname} -40 145 0 0 0.25 0.25 {}
 T {@name} -40 -35 0 0 0.25 0.25 {}

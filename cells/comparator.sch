@@ -9,7 +9,8 @@ T {tail: 5 uA, L 2 um for ro} 160 -330 0 0 0.2 0.2 {}
 T {pair: 10 um2, 1.4 mV sigma} 360 -130 0 0 0.2 0.2 {}
 T {load: short L, fast first pole} 360 70 0 0 0.2 0.2 {}
 T {gain stage: 2x load W, small gate on o1} 760 70 0 0 0.2 0.2 {}
-T {gain stage load: 3.5 uA} 760 -330 0 0 0.2 0.2 {}
+T {gain stage load: 3 uA} 760 -330 0 0 0.2 0.2 {}
+T {snap: 0.25 uA into o1 once o2 falls} 960 -470 0 0 0.2 0.2 {}
 T {pd clamps: minimum size} 1160 -330 0 0 0.2 0.2 {}
 T {output inverter: 2:1 for hv PMOS} 1560 -130 0 0 0.2 0.2 {}
 C {ipin.sym} -300 -400 0 0 {name=p1 lab=inp}
@@ -54,7 +55,17 @@ C {lab_pin.sym} 820 -30 0 1 {name=l25 lab=o2}
 C {lab_pin.sym} 780 0 0 0 {name=l26 lab=o1}
 C {lab_pin.sym} 820 30 0 1 {name=l27 lab=vssa}
 C {lab_pin.sym} 820 0 0 1 {name=l28 lab=vssa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 800 -400 0 0 {name=M6 l=2u w=7u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -400 0 0 {name=MH1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -430 0 1 {name=l61 lab=vdda}
+C {lab_pin.sym} 980 -400 0 0 {name=l62 lab=ib}
+C {lab_pin.sym} 1020 -370 0 1 {name=l63 lab=hy}
+C {lab_pin.sym} 1020 -400 0 1 {name=l64 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1000 -200 0 0 {name=MH2 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -230 0 1 {name=l65 lab=hy}
+C {lab_pin.sym} 980 -200 0 0 {name=l66 lab=o2}
+C {lab_pin.sym} 1020 -170 0 1 {name=l67 lab=o1}
+C {lab_pin.sym} 1020 -200 0 1 {name=l68 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -400 0 0 {name=M6 l=2u w=6u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -430 0 1 {name=l29 lab=vdda}
 C {lab_pin.sym} 780 -400 0 0 {name=l30 lab=ib}
 C {lab_pin.sym} 820 -370 0 1 {name=l31 lab=o2}

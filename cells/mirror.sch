@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by scripts/schematic.tcl from cells/mirror.tcl. Edit the device list, not this file.} -400 -300 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=in}
 C {opin.sym} -400 -160 0 0 {name=p2 lab=out}
-C {iopin.sym} -400 -120 0 0 {name=p3 lab=ib}
-C {ipin.sym} -400 -80 0 0 {name=p4 lab=pd}
-C {iopin.sym} -400 -40 0 0 {name=p5 lab=vdda}
-C {iopin.sym} -400 0 0 0 {name=p6 lab=vssa}
+C {ipin.sym} -400 -120 0 0 {name=p3 lab=pd}
+C {iopin.sym} -400 -80 0 0 {name=p4 lab=vdda}
+C {iopin.sym} -400 -40 0 0 {name=p5 lab=vssa}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MI1 l=3.2u w=16u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdda}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=in}
@@ -88,11 +88,11 @@ C {lab_pin.sym} -20 500 0 0 {name=l50 lab=pd}
 C {lab_pin.sym} 20 530 0 1 {name=l51 lab=vssa}
 C {lab_pin.sym} 20 500 0 1 {name=l52 lab=vssa}
 T {pd inverter} 50 480 0 0 0.2 0.2 {}
-C {capa.sym} 0 850 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 820 0 1 {name=l53 lab=in}
-C {lab_pin.sym} 0 880 0 1 {name=l54 lab=vssa}
-T {estimated wire load: 100 um to the pass} 30 830 0 0 0.2 0.2 {}
-C {capa.sym} 300 850 0 0 {name=Cw2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 300 820 0 1 {name=l55 lab=out}
-C {lab_pin.sym} 300 880 0 1 {name=l56 lab=vssa}
-T {estimated wire load: 200 um to cint} 330 830 0 0 0.2 0.2 {}
+C {capa.sym} 300 500 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 300 470 0 1 {name=l53 lab=in}
+C {lab_pin.sym} 300 530 0 1 {name=l54 lab=vssa}
+T {estimated wire load: 100 um to the pass} 330 490 0 0 0.2 0.2 {}
+C {capa.sym} 600 500 0 0 {name=Cw2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 600 470 0 1 {name=l55 lab=out}
+C {lab_pin.sym} 600 530 0 1 {name=l56 lab=vssa}
+T {estimated wire load: 200 um to cint} 630 490 0 0 0.2 0.2 {}

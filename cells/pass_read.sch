@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by scripts/schematic.tcl from cells/pass_read.tcl. Edit the device list, not this file.} -400 -300 0 0 0.3 0.3 {}
 C {ipin.sym} -400 -200 0 0 {name=p1 lab=gate}
 C {iopin.sym} -400 -160 0 0 {name=p2 lab=src}
 C {iopin.sym} -400 -120 0 0 {name=p3 lab=drn}

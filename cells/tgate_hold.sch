@@ -4,6 +4,7 @@ K {}
 V {}
 S {}
 E {}
+T {Typed out by scripts/schematic.tcl from cells/tgate_hold.tcl. Edit the device list, not this file.} -400 -300 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=a}
 C {iopin.sym} -400 -160 0 0 {name=p2 lab=b}
 C {ipin.sym} -400 -120 0 0 {name=p3 lab=en}
@@ -16,8 +17,8 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=b}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vssa}
 T {hold: 150 Ohm at ss, 1.35 V} 50 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 250 0 0 {name=M2 l=0.4u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 220 0 1 {name=l5 lab=a}
-C {lab_pin.sym} -20 250 0 0 {name=l6 lab=enb}
-C {lab_pin.sym} 20 280 0 1 {name=l7 lab=b}
-C {lab_pin.sym} 20 250 0 1 {name=l8 lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=M2 l=0.4u w=24u ng=3 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=a}
+C {lab_pin.sym} 280 0 0 0 {name=l6 lab=enb}
+C {lab_pin.sym} 320 30 0 1 {name=l7 lab=b}
+C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vdda}

@@ -130,6 +130,19 @@ proc figures::margin {values} {
     print ota_margin_mv [expr {-[largest $margins]}]
 }
 
+# largest move of any pad against RE over 10 ms, with the shifters in either state
+proc figures::powerup {values} {
+    set moves {}
+    foreach state {1 0} {
+        foreach pad {1 2 3} {
+            lassign [need $values start_${state}_$pad high_${state}_$pad low_${state}_$pad] \
+                start high low
+            lappend moves [expr {1000.0 * ($high - $start)}] [expr {1000.0 * ($start - $low)}]
+        }
+    }
+    print powerup_pad_mv [largest $moves]
+}
+
 proc figures::main {bench path} {
     set values [read_values $path]
     switch -- $bench {
@@ -137,6 +150,7 @@ proc figures::main {bench path} {
         channel { channel $values }
         wake    { wake $values }
         margin  { margin $values }
+        powerup { powerup $values }
         default { error "figures: no bench $bench" }
     }
 }

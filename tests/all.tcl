@@ -12,6 +12,11 @@ proc ::tcltest::cleanupTestsHook {} {
     set ::failed $numTests(Failed)
 }
 
-runAllTests
+# runAllTests returns true when a test file could not be sourced
+set broken [runAllTests]
+if {$broken} {
+    incr failed
+    puts "tests: a test file failed to load"
+}
 puts "tests: $passed passed, $failed failed"
 exit [expr {$failed > 0 || $passed == 0}]

@@ -57,6 +57,12 @@ test margin-low {a gate below the lower limit gives a negative margin} -body {
     figure $output ota_margin_mv
 } -result -100
 
+# pad 2 in state 0 rises 0.8 mV, more than any other move
+test powerup-known {largest pad move over both shifter states} -body {
+    set output [run_figures powerup [file join $cases figures_powerup.dat]]
+    figure $output powerup_pad_mv
+} -result 0.8
+
 test read-missing {a missing file fails} -body {
     figures::main bias [file join $cases no_such_file.dat]
 } -returnCodes error -match glob -result {figures: no measurement file*}

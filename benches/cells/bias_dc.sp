@@ -5,14 +5,13 @@ vdda vdda 0 {vdd}
 vssa vssa 0 0
 iref vdda ibias 1u
 vpd pd 0 0
-xbias ibias pd ca rd hd mir cmp vdda vssa bias
+xbias ibias pd ca rd hd cmp vdda vssa bias
 
 * outputs held at a common compliance level, each through its own ammeter
 vout out 0 {vdd - 0.9}
 vca out ca 0
 vrd out rd 0
 vhd out hd 0
-vmir out mir 0
 vcmp out cmp 0
 
 * power-down copy: reference off, pd high, outputs at 2.7 V
@@ -27,7 +26,7 @@ set num_threads=1
 
 * operating point at 0.9 V below vdda
 op
-let itotal = (i(vca) + i(vrd) + i(vhd) + i(vmir) + i(vcmp) + 1u) * 1e6
+let itotal = (i(vca) + i(vrd) + i(vhd) + i(vcmp) + 1u) * 1e6
 echo "total_ua = $&itotal"
 let ileak = -i(vleak) * 1e12
 echo "pd_out_leak_pa = $&ileak"
@@ -36,7 +35,7 @@ echo "ibias_pin_v = $&v(ibias)"
 * each output over 1.5 to 2.7 V
 dc vout 1.5 2.7 0.02
 let worst = 0
-foreach name ca rd hd mir cmp
+foreach name ca rd hd cmp
   let iout = i(v{$name}) * 1e6
   let ilow = iout[0]
   let ihigh = iout[length(iout) - 1]

@@ -50,7 +50,7 @@ save re inn out ce sol vce#branch vdda#branch
 
 * loop gain at each cell case
 foreach rw 1meg 110meg
-  foreach cdl 12u 1.2u
+  foreach cdl 12u 1200n
     alter rw1 = $rw
     alter rw2 = $rw
     alter rw3 = $rw
@@ -97,15 +97,14 @@ alter rw2 = 1meg
 alter rw3 = 1meg
 alter cdlc = 12u
 tran 2u 7m
-let err = (v(re) - v(inn)) * 0
-meas tran iout_max_ua max vce#branch from=0.9m to=7m
-meas tran iout_min_ua min vce#branch from=0.9m to=7m
-meas tran re_up_mv find v(re) at=3.9m
-meas tran re_down_mv find v(re) at=6.9m
-let iout_src_ua = iout_max_ua * 1e6
-let iout_snk_ua = -iout_min_ua * 1e6
-let re_up_err_mv = (re_up_mv - 0.82) * 1e3
-let re_down_err_mv = (re_down_mv - 0.8) * 1e3
+meas tran peak_source_a max vce#branch from=0.9m to=7m
+meas tran peak_sink_a min vce#branch from=0.9m to=7m
+meas tran re_up_v find v(re) at=3.9m
+meas tran re_down_v find v(re) at=6.9m
+let iout_src_ua = peak_source_a * 1e6
+let iout_snk_ua = -peak_sink_a * 1e6
+let re_up_err_mv = (re_up_v - 0.82) * 1e3
+let re_down_err_mv = (re_down_v - 0.8) * 1e3
 echo "iout_source_ua = $&iout_src_ua"
 echo "iout_sink_ua = $&iout_snk_ua"
 echo "re_error_up_mv = $&re_up_err_mv"

@@ -2,8 +2,11 @@ comparator delay on a cint-like ramp
 
 vdda vdda 0 {vdd}
 vssa vssa 0 0
-* bias cell cuts ib in power-down
-iib ib vssa pwl(0 1u 9u 1u 9.001u 0)
+
+* bias cell sink, cut in power-down
+ibias 0 bg pwl(0 1u 9u 1u 9.001u 0)
+xbd bg bg vssa vssa sg13_hv_nmos w=2u l=8u ng=1 m=1
+xbs ib bg vssa vssa sg13_hv_nmos w=2u l=8u ng=1 m=1
 
 * threshold and ramp
 vref vrefs 0 0.8

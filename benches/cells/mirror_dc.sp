@@ -2,7 +2,6 @@ mirror copy error and input headroom
 vsup vdda 0 {vdd}
 
 * bias and control
-iib ib 0 1u
 vsel sel 0 0
 bpd pdin 0 v=v(vdda)*v(sel)
 rpd pdin pd 1k
@@ -11,7 +10,7 @@ rpd pdin pd 1k
 iin in 0 5.5n
 vout out 0 0.4
 
-xdut in out ib pd vdda 0 mirror
+xdut in out pd vdda 0 mirror
 
 .control
 set num_threads=1
