@@ -6,13 +6,16 @@
 
 .param rwork=1meg cdlce=12u
 
-vdda vdda 0 {vdd}
-vvddd vddd 0 {vddd}
+* supplies ramp in the settling transient, and are DC at the operating point
+vdda vdda 0 dc {vdd} pwl(0 0 2u {vdd})
+vvddd vddd 0 dc {vddd} pwl(0 0 2u {vddd})
 xlevels vref vwe 0 levels
 iibias vdda ibias 1u
 
 xcell we1 we2 we3 re ca_forward dl1 dl2 dl3 0 electrodes
 + rw1={rwork} rw2={rwork} rw3={rwork} cdl_ce={cdlce}
+.ic v(we1)=1.35 v(we2)=1.35 v(we3)=1.35 v(dl1)=0.8 v(dl2)=0.8 v(dl3)=0.8
++ v(re)=0.8 v(ca_forward)=0.8
 xcore we1 we2 we3 re ca_return vref vwe ibias fout
 + sel1 sel2 sel3 hold1 hold2 hold3 park on run sink
 + readout_return readout_forward hold_return hold_forward vdda 0 vddd channel_core

@@ -118,7 +118,7 @@ proc figures::wake {values} {
 }
 
 # distance of each regulator's output from its swing limits, 0.3 V from either rail
-proc figures::margin {values} {
+proc figures::ota_margin {values} {
     lassign [need $values supply gate_readout gate_hold] supply readout hold
     set margins {}
     foreach {name gate} [list readout $readout hold $hold] {
@@ -149,7 +149,7 @@ proc figures::main {bench path} {
         bias    { bias $values }
         channel { channel $values }
         wake    { wake $values }
-        margin  { margin $values }
+        ota_margin { ota_margin $values }
         powerup { powerup $values }
         default { error "figures: no bench $bench" }
     }

@@ -48,12 +48,12 @@ test wake-known {last pad to settle and the first converter period} -body {
 
 # readout gate 2.45 V and hold gate 2.80 V on 3.3 V: margins 550 and 200 mV
 test margin-known {the least distance from the swing limits} -body {
-    set output [run_figures margin [file join $cases figures_margin.dat]]
+    set output [run_figures ota_margin [file join $cases figures_margin.dat]]
     list [figure $output readout_margin_mv] [figure $output hold_margin_mv] [figure $output ota_margin_mv]
 } -result {550 200 200}
 
 test margin-low {a gate below the lower limit gives a negative margin} -body {
-    set output [run_figures margin [file join $cases figures_margin_low.dat]]
+    set output [run_figures ota_margin [file join $cases figures_margin_low.dat]]
     figure $output ota_margin_mv
 } -result -100
 

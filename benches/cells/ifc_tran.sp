@@ -23,6 +23,7 @@ vpd pd 0 0
 
 xifc iin vref run fout ib pd vdda vssa ifc
 xls fout fout_d vddd vssa ls_down
+
 * Gray counter clock pin
 xload q fout_d vddd vddd vddd vssa sg13g2_dfrbpq_1
 
@@ -69,10 +70,12 @@ foreach scale 1 0.1 0.01
 
   let f_khz = 1e-3 / (t2 - t1)
 
-  * dead time from the 0.8 V crossing, at full scale only
+  * dead time against the ideal ramp to vref, at full scale only
   if run = 1
-    meas tran t_cross when v(iin)=0.8 rise=2
-    let dead_ns = (t_rst_fall - t_cross) * 1e9
+    meas tran t_a when v(iin)=0.2 rise=3
+    meas tran t_b when v(iin)=0.6 rise=3
+    let ramp_to_vref = 0.8 * (t_b - t_a) / 0.4
+    let dead_ns = ((t2 - t1) - ramp_to_vref) * 1e9
     echo "dead_ns = $&dead_ns"
   end
   let reset_ns = (t_rst_fall - t_rst_rise) * 1e9

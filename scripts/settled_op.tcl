@@ -1,0 +1,142 @@
+# Operating point of the whole channel, found from a settled transient
+#
+# Newton's method does not find the channel's operating point from zero: the level
+# shifters, the converter latch and two 98 dB loops pull it into railed states. We settle
+# the deck in a short transient from its .ic (supplies switched on at t = 0), take every
+# node voltage at the end, and run the deck's own analyses with those as .nodeset. The
+# nodesets only start Newton's iteration, so the operating point is still the circuit's.
+
+namespace eval settled {
+    variable settle_time 3e-3
+}
+
+# The deck's netlist and its control block, with $ROOT expanded.
+proc settled::split_deck {path root} {
+    if {![file readable $path]} {
+        error "settled: no deck $path"
+    }
+    set channel [open $path r]
+    set text [string map [list {$ROOT} $root] [read $channel]]
+    close $channel
+    if {![regexp -nocase {^(.*?)\n\.control\n(.*?)\n\.endc\n} $text -> netlist control]} {
+        error "settled: no .control block in $path"
+    }
+    set netlist [join [lrange [split $netlist \n] 1 end] \n]
+    return [list $netlist $control]
+}
+
+# Node voltages at the last point of an ASCII raw file, as a dict.
+proc settled::read_final {path} {
+    if {![file readable $path]} {
+        error "settled: no settle data $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set count ""
+    set names {}
+    set start ""
+    for {set k 0} {$k < [llength $lines]} {incr k} {
+        set line [lindex $lines $k]
+        if {[regexp {^No\. Variables:\s*(\d+)} $line -> count]} continue
+        if {$line eq "Variables:"} {
+            for {set j 1} {$j <= $count} {incr j} {
+                lappend names [lindex [lindex $lines [expr {$k + $j}]] 1]
+            }
+        }
+        if {$line eq "Values:"} { set start [expr {$k + 1}] }
+    }
+    if {$count eq "" || [llength $names] != $count || $start eq ""} {
+        error "settled: $path is not an ASCII raw file"
+    }
+
+    # the last point is the last block of count lines, the first holding its index
+    set values {}
+    set body [lsearch -all -inline -not -exact [lrange $lines $start end] ""]
+    if {[llength $body] < $count || [llength $body] % $count != 0} {
+        error "settled: $path ends inside a point"
+    }
+    foreach line [lrange $body end-[expr {$count - 1}] end] {
+        lappend values [lindex $line end]
+    }
+
+    set nodes [dict create]
+    foreach name $names value $values {
+        if {![string is double -strict $value]} {
+            error "settled: unreadable value '$value' for $name in $path"
+        }
+        # branch currents and internal device nodes are no nodesets
+        if {![regexp {^v\(([^#()]+)\)$} $name -> node]} continue
+        dict set nodes $node $value
+    }
+    if {[dict size $nodes] == 0} {
+        error "settled: no node voltages in $path"
+    }
+    return $nodes
+}
+
+proc settled::nodeset_lines {nodes} {
+    set lines {}
+    dict for {node value} $nodes {
+        lappend lines "+ v($node)=$value"
+    }
+    return ".nodeset\n[join $lines \n]"
+}
+
+proc settled::run_ngspice {deck log} {
+    set here [pwd]
+    cd [file dirname $deck]
+    set status [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $here
+    set channel [open $log r]
+    set text [read $channel]
+    close $channel
+    # a transient operating point is no DC solution, so it fails as well
+    if {$status != 0 || [regexp -nocase -line {^\s*error|could not be simulated|timestep too small|transient op started} $text]} {
+        error "settled: ngspice failed on $deck, see $log"
+    }
+    return $text
+}
+
+proc settled::main {deck} {
+    variable settle_time
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists ::env($name)]} {
+            error "settled: $name is not set"
+        }
+    }
+    set root [pwd]
+    set directory $::env(SIGNOFF_DIR)
+    lassign [split_deck $deck $root] netlist control
+    set top "* [file rootname [file tail $deck]]\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n"
+
+    set settle_deck [file join $directory settle.sp]
+    set settle_data [file join $directory settle.raw]
+    set channel [open $settle_deck w]
+    puts $channel "$top$netlist"
+    puts $channel ".control\nset filetype=ascii"
+    puts $channel "tran 1u $settle_time [expr {$settle_time * 0.99}] uic"
+    puts $channel "write $settle_data\n.endc\n.end"
+    close $channel
+    run_ngspice $settle_deck [file join $directory settle.log]
+
+    set final_deck [file join $directory final.sp]
+    set channel [open $final_deck w]
+    puts $channel "$top$netlist"
+    puts $channel [nodeset_lines [read_final $settle_data]]
+    puts $channel ".control\n$control\n.endc\n.end"
+    close $channel
+    puts -nonewline [run_ngspice $final_deck [file join $directory final.log]]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "settled_op.tcl"} {
+    if {[llength $argv] != 1} {
+        puts stderr "usage: tclsh scripts/settled_op.tcl DECK"
+        exit 2
+    }
+    if {[catch {settled::main [lindex $argv 0]} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
