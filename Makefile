@@ -5,7 +5,7 @@ SCHEMATICS := $(wildcard cells/*.sch)
 NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CONFIG := signoff/maumuxstat.toml
 
-.PHONY: all netlist channel test unit signoff
+.PHONY: all netlist schematics channel test unit signoff
 all: netlist
 	signoff sim $(CONFIG) linearity --corner tt
 
@@ -16,6 +16,13 @@ build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells $(HOME)/.xschem
 	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/cells $*.sch >/dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
+
+# xschem writes the comparator into the converter's netlist
+build/cells/ifc.spice: cells/comparator.sch
+
+# schematics are typed out from their device lists
+schematics:
+	for list in cells/*.tcl; do tclsh scripts/schematic.tcl $$list || exit 1; done
 
 # sequencer for the d_cosim benches
 build/rtl/sequencer.vvp: rtl/sequencer.sv

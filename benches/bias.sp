@@ -1,18 +1,21 @@
-* maumuxstat bias error: WE1 on the readout at 550 nA, WE2 and WE3 held
+* maumuxstat bias error: WE1 on the readout at 550 nA, WE2 and WE3 held, converter in reset
 .include $ROOT/channel.spice
 .include $ROOT/benches/electrodes.spice
 .include $ROOT/benches/levels.spice
 .include $ROOT/benches/select_we1.spice
 
-vdda vdda 0 {vdd}
-vvddd vddd 0 {vddd}
+* supplies ramp in the settling transient, and are DC at the operating point
+vdda vdda 0 dc {vdd} pwl(0 0 2u {vdd})
+vvddd vddd 0 dc {vddd} pwl(0 0 2u {vddd})
 xlevels vref vwe 0 levels
 iibias vdda ibias 1u
 
 xcell we1 we2 we3 re ce dl1 dl2 dl3 0 electrodes rw1=1meg rw2=1meg rw3=1meg cdl_ce=12u
+.ic v(we1)=1.35 v(we2)=1.35 v(we3)=1.35 v(dl1)=0.8 v(dl2)=0.8 v(dl3)=0.8
++ v(re)=0.8 v(ce)=0.8
 xch we1 we2 we3 re ce vref vwe ibias fout
 + sel1 sel2 sel3 hold1 hold2 hold3 park on run sink vdda 0 vddd channel
-xctl sel1 sel2 sel3 hold1 hold2 hold3 park on run sink 0 select_we1 run_at=10u
+xctl sel1 sel2 sel3 hold1 hold2 hold3 park on run sink 0 select_we1 run_at=1
 
 .tran 20n 200u
 

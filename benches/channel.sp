@@ -7,15 +7,16 @@
 .param rw1=1meg rw2=2meg rw3=10meg
 
 * supplies and levels
-vdda vdda 0 {vdd}
-vvddd vddd 0 {vddd}
+* supplies switch on at t = 0 with the double layers charged, as after a long power-down
+vdda vdda 0 pwl(0 0 2u {vdd})
+vvddd vddd 0 pwl(0 0 2u {vddd})
 xlevels vref vwe 0 levels
 iibias vdda ibias 1u
 
 * cell, double layers charged as after a power-down
 xcell we1 we2 we3 re ce dl1 dl2 dl3 0 electrodes rw1={rw1} rw2={rw2} rw3={rw3} cdl_ce=12u
 .ic v(we1)=1.35 v(we2)=1.35 v(we3)=1.35 v(dl1)=0.8 v(dl2)=0.8 v(dl3)=0.8
-+ v(re)=0.8 v(ce)=0.635
++ v(re)=0.8 v(ce)=0.8
 
 xch we1 we2 we3 re ce vref vwe ibias fout
 + sel1 sel2 sel3 hold1 hold2 hold3 park on run sink vdda 0 vddd channel
@@ -36,7 +37,7 @@ xseq clk rst_n low chan1 chan0 low
 + low low high high low low low low low low high low low low fout
 + sel1 sel2 sel3 hold1 hold2 hold3 park on run sink valid 0 sequencer_cosim
 
-.tran 20n 1.75m uic=0
+.tran 20n 1.75m uic
 
 .control
 set num_threads=1
@@ -52,9 +53,9 @@ meas tran fa3 when v(fout)=0.6 rise=1 td=900u
 meas tran fb3 when v(fout)=0.6 rise=9 td=900u
 
 * cell currents from the working resistors over the same windows
-meas tran vw1 avg v(we1,dl1) from=fa1 to=fb1
-meas tran vw2 avg v(we2,dl2) from=fa2 to=fb2
-meas tran vw3 avg v(we3,dl3) from=fa3 to=fb3
+meas tran vw1 avg v(we1,dl1) from=$&fa1 to=$&fb1
+meas tran vw2 avg v(we2,dl2) from=$&fa2 to=$&fb2
+meas tran vw3 avg v(we3,dl3) from=$&fa3 to=$&fb3
 
 * hold bus around each channel change
 meas tran hold_before1 avg v(xch.hbus) from=280u to=299u

@@ -1,39 +1,41 @@
-* maumuxstat linearity: converter frequency at 550, 275, 55 and 5.5 nA on WE1
+* maumuxstat linearity: converter frequency at one cell current on WE1
 .include $ROOT/channel.spice
 .include $ROOT/benches/electrodes.spice
 .include $ROOT/benches/levels.spice
 .include $ROOT/benches/select_we1.spice
 
-.param rwork=1meg
+* one test current a run: 1, 2, 10 or 100 MOhm, and a stop time for five periods
+.param rwork=1meg stop=60u
 
-vdda vdda 0 {vdd}
-vvddd vddd 0 {vddd}
+* supplies ramp in the settling transient, and are DC at the operating point
+vdda vdda 0 dc {vdd} pwl(0 0 2u {vdd})
+vvddd vddd 0 dc {vddd} pwl(0 0 2u {vddd})
 xlevels vref vwe 0 levels
 iibias vdda ibias 1u
 
 xcell we1 we2 we3 re ce dl1 dl2 dl3 0 electrodes rw1={rwork} rw2=1meg rw3=1meg cdl_ce=12u
+.ic v(we1)=1.35 v(we2)=1.35 v(we3)=1.35 v(dl1)=0.8 v(dl2)=0.8 v(dl3)=0.8
++ v(re)=0.8 v(ce)=0.8
 xch we1 we2 we3 re ce vref vwe ibias fout
 + sel1 sel2 sel3 hold1 hold2 hold3 park on run sink vdda 0 vddd channel
 xctl sel1 sel2 sel3 hold1 hold2 hold3 park on run sink 0 select_we1 run_at=10u
 
+* the working resistance as a number for the control block
+vresistance resistance 0 {rwork}
+
+.tran 20n {stop}
+
 .control
 set num_threads=1
-set numdgt=10
-save v(fout) v(we1) v(dl1)
+save v(fout) v(we1) v(dl1) v(resistance)
+run
 
 * two periods from the second converter edge, whose ramp starts from a full reset
-foreach rw 1e6 2e6 10e6 100e6
-  alterparam rwork = $rw
-  reset
-  let stop = 10e-6 + 4.5*6.875e-12*0.8*$rw/0.55
-  tran 20n $&stop
-  meas tran first when v(fout)=0.6 rise=2
-  meas tran last when v(fout)=0.6 rise=4
-  meas tran vcell avg v(we1,dl1) from=first to=last
-  let frequency = 2/(last - first)
-  let current = vcell/$rw
-  echo "$&current $&frequency" >> linearity.dat
-  destroy all
-end
+meas tran first when v(fout)=0.6 rise=2
+meas tran last when v(fout)=0.6 rise=4
+meas tran vcell avg v(we1,dl1) from=$&first to=$&last
+let frequency = 2/(last - first)
+let current = vcell/v(resistance)[0]
+echo "$&current $&frequency" >> linearity.dat
 .endc
 .end

@@ -4,8 +4,9 @@
 .include $ROOT/benches/levels.spice
 .include $ROOT/benches/sequencer.spice
 
-vdda vdda 0 {vdd}
-vvddd vddd 0 {vddd}
+* supplies switch on at t = 0 with the double layers charged, as after a long power-down
+vdda vdda 0 pwl(0 0 2u {vdd})
+vvddd vddd 0 pwl(0 0 2u {vddd})
 xlevels vref vwe 0 levels
 
 * the bias generator stops while the channel is down
@@ -13,7 +14,7 @@ iibias vdda ibias pwl(0 1u 305u 1u 306u 0 10.3m 0 10.301m 1u)
 
 xcell we1 we2 we3 re ce dl1 dl2 dl3 0 electrodes rw1=1meg rw2=1meg rw3=1meg cdl_ce=12u
 .ic v(we1)=1.35 v(we2)=1.35 v(we3)=1.35 v(dl1)=0.8 v(dl2)=0.8 v(dl3)=0.8
-+ v(re)=0.8 v(ce)=0.635
++ v(re)=0.8 v(ce)=0.8
 
 xch we1 we2 we3 re ce vref vwe ibias fout
 + sel1 sel2 sel3 hold1 hold2 hold3 park on run sink vdda 0 vddd channel
@@ -32,7 +33,7 @@ xseq clk rst_n pd_req low low low
 + low low high high low low low low low low high low low low fout
 + sel1 sel2 sel3 hold1 hold2 hold3 park on run sink valid 0 sequencer_cosim
 
-.tran 20n 11m
+.tran 20n 11m uic
 
 .control
 set num_threads=1

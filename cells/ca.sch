@@ -176,22 +176,28 @@ C {lab_pin.sym} 920 970 0 1 {name=l109 lab=bn}
 C {lab_pin.sym} 880 1000 0 0 {name=l110 lab=pd}
 C {lab_pin.sym} 920 1030 0 1 {name=l111 lab=vssa}
 C {lab_pin.sym} 920 1000 0 1 {name=l112 lab=vssa}
-C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=C1 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1200 1000 0 0 {name=C1 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1200 970 0 1 {name=l113 lab=out}
 C {lab_pin.sym} 1200 1030 0 1 {name=l114 lab=x}
-T {Miller: 10 pF in two MIMs} 1230 990 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1500 1000 0 0 {name=C2 model=cap_cmim w=58e-6 l=58e-6 m=1 spiceprefix=X}
+T {Miller: 29 pF in four MIMs, for RE held by the cell alone} 1230 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1500 1000 0 0 {name=C2 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 970 0 1 {name=l115 lab=out}
 C {lab_pin.sym} 1500 1030 0 1 {name=l116 lab=x}
-C {capa.sym} 0 1250 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 0 1220 0 1 {name=l117 lab=x}
-C {lab_pin.sym} 0 1280 0 1 {name=l118 lab=vssa}
-T {estimated wire load} 30 1240 0 0 0.2 0.2 {}
-C {capa.sym} 300 1250 0 0 {name=Cw2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {sg13g2_pr/cap_cmim.sym} 0 1250 0 0 {name=C3 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 0 1220 0 1 {name=l117 lab=out}
+C {lab_pin.sym} 0 1280 0 1 {name=l118 lab=x}
+C {sg13g2_pr/cap_cmim.sym} 300 1250 0 0 {name=C4 model=cap_cmim w=70e-6 l=70e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 1220 0 1 {name=l119 lab=out}
-C {lab_pin.sym} 300 1280 0 1 {name=l120 lab=vssa}
-T {estimated wire load} 330 1240 0 0 0.2 0.2 {}
-C {capa.sym} 600 1250 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 1220 0 1 {name=l121 lab=tail}
+C {lab_pin.sym} 300 1280 0 1 {name=l120 lab=x}
+C {capa.sym} 600 1250 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 600 1220 0 1 {name=l121 lab=x}
 C {lab_pin.sym} 600 1280 0 1 {name=l122 lab=vssa}
 T {estimated wire load} 630 1240 0 0 0.2 0.2 {}
+C {capa.sym} 900 1250 0 0 {name=Cw2 m=1 value=10f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 900 1220 0 1 {name=l123 lab=out}
+C {lab_pin.sym} 900 1280 0 1 {name=l124 lab=vssa}
+T {estimated wire load} 930 1240 0 0 0.2 0.2 {}
+C {capa.sym} 1200 1250 0 0 {name=Cw3 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1200 1220 0 1 {name=l125 lab=tail}
+C {lab_pin.sym} 1200 1280 0 1 {name=l126 lab=vssa}
+T {estimated wire load} 1230 1240 0 0 0.2 0.2 {}

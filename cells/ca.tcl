@@ -47,8 +47,10 @@ nmos M27 -w 0.5u -l 0.45u -d nb -g pd -s vssa -b vssa
 nmos M28 -w 0.5u -l 0.45u -d bn -g pd -s vssa -b vssa
 
 # compensation
-cmim C1 -w 58u -l 58u -top out -bottom x -why "Miller: 10 pF in two MIMs"
-cmim C2 -w 58u -l 58u -top out -bottom x
+cmim C1 -w 70u -l 70u -top out -bottom x -why "Miller: 29 pF in four MIMs, for RE held by the cell alone"
+cmim C2 -w 70u -l 70u -top out -bottom x
+cmim C3 -w 70u -l 70u -top out -bottom x
+cmim C4 -w 70u -l 70u -top out -bottom x
 
 # wiring
 wireload Cw1 -c 10f -net x -why "estimated wire load"

@@ -7,30 +7,27 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -60 -60 60 -60 {}
-L 4 60 -60 60 60 {}
-L 4 60 60 -60 60 {}
-L 4 -60 60 -60 -60 {}
-L 4 -80 -40 -60 -40 {}
-L 4 -80 -20 -60 -20 {}
-L 4 60 0 80 0 {}
-L 4 -80 20 -60 20 {}
-L 4 -80 40 -60 40 {}
-L 4 0 -80 0 -60 {}
-L 4 0 60 0 80 {}
-B 5 -82.5 -42.5 -77.5 -37.5 {name=inp dir=in}
-B 5 -82.5 -22.5 -77.5 -17.5 {name=inn dir=in}
+P 4 5 -60 -20 60 -20 60 80 -60 80 -60 -20 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=inp dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=inn dir=in}
 B 5 77.5 -2.5 82.5 2.5 {name=out dir=out}
-B 5 -82.5 17.5 -77.5 22.5 {name=ib dir=inout}
+B 5 77.5 17.5 82.5 22.5 {name=ib dir=inout}
 B 5 -82.5 37.5 -77.5 42.5 {name=pd dir=in}
-B 5 -2.5 -82.5 2.5 -77.5 {name=vdda dir=inout}
-B 5 -2.5 77.5 2.5 82.5 {name=vssa dir=inout}
-T {inp} -55 -45 0 0 0.2 0.2 {}
-T {inn} -55 -25 0 0 0.2 0.2 {}
-T {out} 55 -5 0 1 0.2 0.2 {}
-T {ib} -55 15 0 0 0.2 0.2 {}
-T {pd} -55 35 0 0 0.2 0.2 {}
-T {vdda} 5 -55 0 0 0.2 0.2 {}
-T {vssa} 5 40 0 0 0.2 0.2 {}
-T {@symname} -30 -10 0 0 0.25 0.25 {}
-T {@name} 65 -75 0 0 0.2 0.2 {}
+B 5 77.5 37.5 82.5 42.5 {name=vdda dir=inout}
+B 5 77.5 57.5 82.5 62.5 {name=vssa dir=inout}
+L 4 -80 0 -60 0 {}
+T {inp} -55 -6 0 0 0.2 0.2 {}
+L 4 -80 20 -60 20 {}
+T {inn} -55 14 0 0 0.2 0.2 {}
+L 4 60 0 80 0 {}
+T {out} 55 -6 0 1 0.2 0.2 {}
+L 4 60 20 80 20 {}
+T {ib} 55 14 0 1 0.2 0.2 {}
+L 4 -80 40 -60 40 {}
+T {pd} -55 34 0 0 0.2 0.2 {}
+L 4 60 40 80 40 {}
+T {vdda} 55 34 0 1 0.2 0.2 {}
+L 4 60 60 80 60 {}
+T {vssa} 55 54 0 1 0.2 0.2 {}
+T {@symname} -40 85 0 0 0.25 0.25 {}
+T {@name} -40 -35 0 0 0.25 0.25 {}

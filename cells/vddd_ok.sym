@@ -7,21 +7,18 @@ template="name=x1"
 V {}
 S {}
 E {}
-L 4 -40 -40 40 -40 {}
-L 4 40 -40 40 40 {}
-L 4 40 40 -40 40 {}
-L 4 -40 40 -40 -40 {}
-L 4 -60 0 -40 0 {}
-L 4 40 0 60 0 {}
-L 4 0 -60 0 -40 {}
-L 4 0 40 0 60 {}
-B 5 -62.5 -2.5 -57.5 2.5 {name=vddd dir=inout}
-B 5 57.5 -2.5 62.5 2.5 {name=ok dir=out}
-B 5 -2.5 -62.5 2.5 -57.5 {name=vdda dir=inout}
-B 5 -2.5 57.5 2.5 62.5 {name=vssa dir=inout}
-T {vddd} -35 -5 0 0 0.2 0.2 {}
-T {ok} 35 -5 0 1 0.2 0.2 {}
-T {vdda} 5 -35 0 0 0.2 0.2 {}
-T {vssa} 5 20 0 0 0.2 0.2 {}
-T {@symname} -30 -25 0 0 0.2 0.2 {}
-T {@name} 45 -55 0 0 0.2 0.2 {}
+P 4 5 -60 -20 60 -20 60 80 -60 80 -60 -20 {}
+B 5 77.5 -2.5 82.5 2.5 {name=vddd dir=inout}
+B 5 77.5 17.5 82.5 22.5 {name=ok dir=out}
+B 5 77.5 37.5 82.5 42.5 {name=vdda dir=inout}
+B 5 77.5 57.5 82.5 62.5 {name=vssa dir=inout}
+L 4 60 0 80 0 {}
+T {vddd} 55 -6 0 1 0.2 0.2 {}
+L 4 60 20 80 20 {}
+T {ok} 55 14 0 1 0.2 0.2 {}
+L 4 60 40 80 40 {}
+T {vdda} 55 34 0 1 0.2 0.2 {}
+L 4 60 60 80 60 {}
+T {vssa} 55 54 0 1 0.2 0.2 {}
+T {@symname} -40 85 0 0 0.25 0.25 {}
+T {@name} -40 -35 0 0 0.25 0.25 {}

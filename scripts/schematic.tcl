@@ -7,6 +7,12 @@ namespace eval schematic {
     variable pitch_y 250
     variable header "v {xschem version=3.4.7 file_version=1.2}"
     variable pins {in ipin.sym out opin.sym inout iopin.sym}
+    variable reading {}
+
+    # kit standard cells with the pin positions of their xschem symbols
+    variable stdcells {
+        sg13g2_inv_1 {A {-40 0} Y {40 0}}
+    }
 }
 
 # device-list commands, run in a safe interpreter
@@ -142,10 +148,73 @@ proc schematic::wireload_command {name args} {
         why [reason $name $values]]
 }
 
+proc schematic::instance_pins {name pins values} {
+    set result {}
+    foreach pin $pins {
+        lassign $pin port direction x y
+        set net [dict get $values -$port]
+        check_net $name $net
+        lappend result [list $port $net $x $y]
+    }
+    return $result
+}
+
+# Another cell of the project, placed on the symbol that its own device list types out
+proc schematic::instance_command {name cell args} {
+    variable current
+    variable reading
+    if {![regexp {^[a-z][a-z0-9_]*$} $cell]} {
+        error "$name: bad cell name '$cell'"
+    }
+    set path [file join [file dirname [lindex $reading end]] $cell.tcl]
+    if {![file readable $path]} {
+        error "$name: no device list for cell $cell"
+    }
+    if {[file normalize $path] in $reading} {
+        error "$name: cell $cell holds itself"
+    }
+    set outer $current
+    try {
+        set ports [dict get [read $path] ports]
+    } finally {
+        set current $outer
+    }
+    set pins [symbol_pins $ports]
+    set allowed {-why}
+    foreach pin $pins {
+        lappend allowed -[lindex $pin 0]
+    }
+    set values [options $name $args $allowed [lrange $allowed 1 end]]
+    add_device instance $name [dict create \
+        cell $cell pins [instance_pins $name $pins $values] why [reason $name $values]]
+}
+
+# The kit symbols take the supplies as VDD and VSS attributes, so these get no label.
+proc schematic::stdcell_command {name cell args} {
+    variable stdcells
+    if {![dict exists $stdcells $cell]} {
+        error "$name: $cell is not one of [join [dict keys $stdcells] {, }]"
+    }
+    set pins {}
+    set allowed {}
+    dict for {pin position} [dict get $stdcells $cell] {
+        lappend pins [list $pin {} {*}$position]
+        lappend allowed -$pin
+    }
+    set values [options $name $args [list {*}$allowed -VDD -VSS -why] [list {*}$allowed -VDD -VSS]]
+    foreach supply {-VDD -VSS} {
+        check_net $name [dict get $values $supply]
+    }
+    add_device stdcell $name [dict create \
+        cell $cell pins [instance_pins $name $pins $values] \
+        vdd [dict get $values -VDD] vss [dict get $values -VSS] why [reason $name $values]]
+}
+
 # Returns the cell as a dict of cell, source, ports {net direction} and devices.
 proc schematic::read {path} {
     variable root
     variable current
+    variable reading
     if {![file readable $path]} {
         error "schematic: no device list $path"
     }
@@ -162,12 +231,15 @@ proc schematic::read {path} {
     set interpreter [interp create -safe]
     foreach {command target} {
         cell cell_command port port_command cmim cmim_command wireload wireload_command
+        instance instance_command stdcell stdcell_command
     } {
         interp alias $interpreter $command {} schematic::$target
     }
     interp alias $interpreter pmos {} schematic::mos_command pmos
     interp alias $interpreter nmos {} schematic::mos_command nmos
+    lappend reading [file normalize $path]
     set failed [catch {interp eval $interpreter $script} message]
+    set reading [lrange $reading 0 end-1]
     interp delete $interpreter
     if {$failed} {
         error "schematic: $path: $message"
@@ -232,6 +304,24 @@ proc schematic::device_lines {device x y} {
                 lappend lines [note $why [expr {$x + 30}] [expr {$y - 10}]]
             }
         }
+        instance - stdcell {
+            if {[dict get $device kind] eq "instance"} {
+                lappend lines "C {[dict get $device cell].sym} $x $y 0 0 {name=[dict get $device name]}"
+                set top [expr {$y - 60}]
+            } else {
+                lappend lines "C {sg13g2_stdcells/[dict get $device cell].sym} $x $y 0 0\
+                    {name=[dict get $device name] VDD=[dict get $device vdd]\
+                    VSS=[dict get $device vss] prefix=sg13g2_}"
+                set top [expr {$y - 50}]
+            }
+            foreach pin [dict get $device pins] {
+                lassign $pin port net dx dy
+                lappend lines [label [expr {$x + $dx}] [expr {$y + $dy}] $net [expr {$dx > 0}]]
+            }
+            if {$why ne ""} {
+                lappend lines [note $why [expr {$x - 60}] $top]
+            }
+        }
         wireload {
             lappend lines "C {capa.sym} $x $y 0 0 {name=[dict get $device name] m=1\
                 value=[dict get $device c] footprint=1206 device=\"ceramic capacitor\"}"
@@ -277,19 +367,37 @@ proc schematic::sch_text {cell} {
     return [join $lines \n]\n
 }
 
-# inputs on the left, all other pins on the right, each side from the top in port order
-proc schematic::sym_text {cell} {
-    variable header
-    set left {}
-    set right {}
-    foreach port [dict get $cell ports] {
-        if {[lindex $port 1] eq "in"} {
-            lappend left $port
+# Returns {net direction x y} for each port, inputs on the left and all other
+# pins on the right, each side from the top in port order.
+proc schematic::symbol_pins {ports} {
+    set left 0
+    set right 0
+    set pins {}
+    foreach port $ports {
+        lassign $port net direction
+        if {$direction eq "in"} {
+            lappend pins [list $net $direction -80 [expr {20 * $left}]]
+            incr left
         } else {
-            lappend right $port
+            lappend pins [list $net $direction 80 [expr {20 * $right}]]
+            incr right
         }
     }
-    set bottom [expr {20 * max([llength $left], [llength $right])}]
+    return $pins
+}
+
+proc schematic::symbol_bottom {pins} {
+    set bottom 0
+    foreach pin $pins {
+        set bottom [expr {max($bottom, [lindex $pin 3] + 20)}]
+    }
+    return $bottom
+}
+
+proc schematic::sym_text {cell} {
+    variable header
+    set pins [symbol_pins [dict get $cell ports]]
+    set bottom [symbol_bottom $pins]
 
     set lines [list $header "G {}" \
         "K {type=subcircuit\nformat=\"@name @pinlist @symname\"\ntemplate=\"name=x1\"\n}" \
@@ -297,15 +405,11 @@ proc schematic::sym_text {cell} {
     lappend lines "P 4 5 -60 -20 60 -20 60 $bottom -60 $bottom -60 -20 {}"
     set boxes {}
     set body {}
-    foreach port [dict get $cell ports] {
-        lassign $port net direction
+    foreach pin $pins {
+        lassign $pin net direction x y
         if {$direction eq "in"} {
-            set x -80
-            set y [expr {20 * [lsearch -exact $left $port]}]
             lappend body "L 4 -80 $y -60 $y {}" "T {$net} -55 [expr {$y - 6}] 0 0 0.2 0.2 {}"
         } else {
-            set x 80
-            set y [expr {20 * [lsearch -exact $right $port]}]
             lappend body "L 4 60 $y 80 $y {}" "T {$net} 55 [expr {$y - 6}] 0 1 0.2 0.2 {}"
         }
         lappend boxes "B 5 [expr {$x - 2.5}] [expr {$y - 2.5}] [expr {$x + 2.5}]\

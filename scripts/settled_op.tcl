@@ -76,6 +76,25 @@ proc settled::read_final {path} {
     return $nodes
 }
 
+# The netlist with each NAME=VALUE given replacing that .param, and without .ic lines for
+# the final run: the operating point, not the settle's start, sets the double layers.
+proc settled::override {netlist overrides} {
+    foreach override $overrides {
+        if {![regexp {^(\w+)=(\S+)$} $override -> name value]} {
+            error "settled: parameter override '$override' is not NAME=VALUE"
+        }
+        if {![regsub -line "^(\\.param\\s+(?:.*\\s)?$name)=\\S+" $netlist "\\1=$value" netlist]} {
+            error "settled: no .param $name in the deck"
+        }
+    }
+    return $netlist
+}
+
+proc settled::without_ic {netlist} {
+    regsub -all -line {^\.ic\s.*(\n\+.*)*} $netlist {} netlist
+    return $netlist
+}
+
 proc settled::nodeset_lines {nodes} {
     set lines {}
     dict for {node value} $nodes {
@@ -99,7 +118,7 @@ proc settled::run_ngspice {deck log} {
     return $text
 }
 
-proc settled::main {deck} {
+proc settled::main {deck overrides} {
     variable settle_time
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
         if {![info exists ::env($name)]} {
@@ -109,6 +128,7 @@ proc settled::main {deck} {
     set root [pwd]
     set directory $::env(SIGNOFF_DIR)
     lassign [split_deck $deck $root] netlist control
+    set netlist [override $netlist $overrides]
     set top "* [file rootname [file tail $deck]]\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n"
 
     set settle_deck [file join $directory settle.sp]
@@ -123,7 +143,7 @@ proc settled::main {deck} {
 
     set final_deck [file join $directory final.sp]
     set channel [open $final_deck w]
-    puts $channel "$top$netlist"
+    puts $channel "$top[without_ic $netlist]"
     puts $channel [nodeset_lines [read_final $settle_data]]
     puts $channel ".control\n$control\n.endc\n.end"
     close $channel
@@ -131,11 +151,11 @@ proc settled::main {deck} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "settled_op.tcl"} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh scripts/settled_op.tcl DECK"
+    if {[llength $argv] < 1} {
+        puts stderr "usage: tclsh scripts/settled_op.tcl DECK ?NAME=VALUE ...?"
         exit 2
     }
-    if {[catch {settled::main [lindex $argv 0]} message]} {
+    if {[catch {settled::main [lindex $argv 0] [lrange $argv 1 end]} message]} {
         puts stderr $message
         exit 1
     }

@@ -66,6 +66,59 @@ test inverter-symbol {inputs on the left, the rest on the right} -body {
     {B 5 77.5 17.5 82.5 22.5 {name=vdd dir=inout}} \
     {B 5 77.5 37.5 82.5 42.5 {name=vss dir=inout}}]
 
+# the labels sit on the pins of the symbol that inverter-symbol checks
+test buffer-instances {a project cell on its own symbol, then a kit cell} -body {
+    set text [schematic::sch_text [schematic::read [file join $cases schematic_buffer.tcl]]]
+    list [records $text {C {*inv*}}] [records $text {C {lab_pin.sym}*}] [records $text {T {first*}}]
+} -result [list [list \
+    {C {schematic_inverter.sym} 0 0 0 0 {name=x1}} \
+    {C {sg13g2_stdcells/sg13g2_inv_1.sym} 300 0 0 0 {name=x2 VDD=vdd VSS=vss prefix=sg13g2_}}] \
+    [list \
+    {C {lab_pin.sym} -80 0 0 0 {name=l1 lab=a}} \
+    {C {lab_pin.sym} 80 0 0 1 {name=l2 lab=mid}} \
+    {C {lab_pin.sym} 80 20 0 1 {name=l3 lab=vdd}} \
+    {C {lab_pin.sym} 80 40 0 1 {name=l4 lab=vss}} \
+    {C {lab_pin.sym} 260 0 0 0 {name=l5 lab=mid}} \
+    {C {lab_pin.sym} 340 0 0 1 {name=l6 lab=y}}] \
+    [list {T {first stage} -60 -60 0 0 0.2 0.2 {}}]]
+
+test instance-open-pin {an instance must wire every port of its cell} -setup {
+    set directory [makeDirectory open]
+    file copy -force [file join $cases schematic_inverter.tcl] [file join $directory inverter.tcl]
+    set path [file join $directory top.tcl]
+    set channel [open $path w]
+    puts $channel "cell top\nport a in\ninstance x1 inverter -a a -y a -vdd a"
+    close $channel
+} -body {
+    schematic::read $path
+} -cleanup {
+    removeDirectory open
+} -returnCodes error -match glob -result {schematic: *top.tcl: x1: no -vss}
+
+test instance-missing {an instance of a cell without a device list fails} -setup {
+    set path [makeFile "cell top\nport a in\ninstance x1 nothing -a a\n" top.tcl]
+} -body {
+    schematic::read $path
+} -cleanup {
+    removeFile top.tcl
+} -returnCodes error -match glob -result {schematic: *top.tcl: x1: no device list for cell nothing}
+
+test instance-loop {a cell that holds itself fails} -setup {
+    set path [makeFile "cell loop\nport a in\ninstance x1 loop -a a\n" loop.tcl]
+} -body {
+    schematic::read $path
+} -cleanup {
+    removeFile loop.tcl
+} -returnCodes error -match glob -result {schematic: *loop.tcl: x1: cell loop holds itself}
+
+test stdcell-unknown {only the listed kit cells are known} -setup {
+    set path [makeFile "cell top\nport a in\nstdcell x1 sg13g2_buf_1 -A a -X a -VDD a -VSS a\n" top.tcl]
+} -body {
+    schematic::read $path
+} -cleanup {
+    removeFile top.tcl
+} -returnCodes error -match glob -result {schematic: *top.tcl: x1: sg13g2_buf_1 is not one of sg13g2_inv_1}
+
 test garbled-option {an unknown option fails} -body {
     schematic::read [file join $cases schematic_garbled.tcl]
 } -returnCodes error -match glob -result {schematic: *schematic_garbled.tcl: MN: unknown option -m,*}

@@ -1,0 +1,38 @@
+cell comparator
+
+port inp in
+port inn in
+port out out
+port ib inout
+port pd in
+port vdda inout
+port vssa inout
+
+# bias
+pmos MB -w 2u -l 2u -d ib -g ib -s vdda -b vdda -why "bias: 1 uA diode"
+pmos MT -w 10u -l 2u -ng 5 -d tail -g ib -s vdda -b vdda -why "tail: 5 uA, L 2 um for ro"
+
+# input stage
+pmos M1 -w 10u -l 1u -ng 2 -d d1 -g inp -s tail -b vdda -why "pair: 10 um2, 1.4 mV sigma"
+pmos M2 -w 10u -l 1u -ng 2 -d o1 -g inn -s tail -b vdda -why "pair: 10 um2, 1.4 mV sigma"
+nmos M3 -w 1u -l 0.5u -d d1 -g d1 -s vssa -b vssa -why "load: short L, fast first pole"
+nmos M4 -w 1u -l 0.5u -d o1 -g d1 -s vssa -b vssa -why "load: short L, fast first pole"
+
+# gain stage
+nmos M5 -w 2u -l 0.5u -d o2 -g o1 -s vssa -b vssa -why "gain stage: 2x load W, small gate on o1"
+pmos M6 -w 6u -l 2u -ng 4 -d o2 -g ib -s vdda -b vdda -why "gain stage load: 3 uA"
+
+# hysteresis
+pmos MH1 -w 0.5u -l 2u -d hy -g ib -s vdda -b vdda -why "snap: 0.25 uA into o1 once o2 falls"
+pmos MH2 -w 0.5u -l 0.4u -d o1 -g o2 -s hy -b vdda
+
+# power-down
+pmos MBP -w 0.5u -l 0.4u -d ib -g pdb -s vdda -b vdda -why "pd clamps: minimum size"
+pmos MOP -w 0.5u -l 0.4u -d o2 -g pdb -s vdda -b vdda -why "pd clamps: minimum size"
+nmos MON -w 0.5u -l 0.45u -d o1 -g pd -s vssa -b vssa -why "pd clamps: minimum size"
+pmos MIP -w 1u -l 0.4u -d pdb -g pd -s vdda -b vdda
+nmos MIN -w 0.5u -l 0.45u -d pdb -g pd -s vssa -b vssa
+
+# output inverter
+pmos MXP -w 2u -l 0.4u -d out -g o2 -s vdda -b vdda -why "output inverter: 2:1 for hv PMOS"
+nmos MXN -w 1u -l 0.45u -d out -g o2 -s vssa -b vssa
