@@ -4,9 +4,10 @@
 .include $ROOT/benches/levels.spice
 .include $ROOT/benches/select_we1.spice
 
-* supplies ramp in the settling transient, and are DC at the operating point
-vdda vdda 0 dc {vdd} pwl(0 0 2u {vdd})
-vvddd vddd 0 dc {vddd} pwl(0 0 2u {vddd})
+* the settling transient switches the supplies on at t = 0, with the converter in reset
+.param settling=0
+vdda vdda 0 pwl(0 {settling ? 0 : vdd} 2u {vdd})
+vvddd vddd 0 pwl(0 {settling ? 0 : vddd} 2u {vddd})
 xlevels vref vwe 0 levels
 iibias vdda ibias 1u
 
@@ -25,9 +26,10 @@ save v(we1) v(we2) v(we3) v(re)
 run
 
 * bias is V(WE) - V(RE) - (vwe - vref), at the worst of the three pads
-meas tran b1 avg v(we1,re) from=180u to=200u
-meas tran b2 avg v(we2,re) from=180u to=200u
-meas tran b3 avg v(we3,re) from=180u to=200u
+foreach pad 1 2 3
+  let bias{$pad} = v(we{$pad}) - v(re)
+  meas tran b{$pad} avg bias{$pad} from=180u to=200u
+end
 
 set numdgt=10
 print b1 b2 b3 > bias.dat

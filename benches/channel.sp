@@ -13,10 +13,8 @@ vvddd vddd 0 pwl(0 0 2u {vddd})
 xlevels vref vwe 0 levels
 iibias vdda ibias 1u
 
-* cell, double layers charged as after a power-down
+* cell, started from the operating point with WE1 on the readout
 xcell we1 we2 we3 re ce dl1 dl2 dl3 0 electrodes rw1={rw1} rw2={rw2} rw3={rw3} cdl_ce=12u
-.ic v(we1)=1.35 v(we2)=1.35 v(we3)=1.35 v(dl1)=0.8 v(dl2)=0.8 v(dl3)=0.8
-+ v(re)=0.8 v(ce)=0.8
 
 xch we1 we2 we3 re ce vref vwe ibias fout
 + sel1 sel2 sel3 hold1 hold2 hold3 park on run sink vdda 0 vddd channel
@@ -53,9 +51,12 @@ meas tran fa3 when v(fout)=0.6 rise=1 td=900u
 meas tran fb3 when v(fout)=0.6 rise=9 td=900u
 
 * cell currents from the working resistors over the same windows
-meas tran vw1 avg v(we1,dl1) from=$&fa1 to=$&fb1
-meas tran vw2 avg v(we2,dl2) from=$&fa2 to=$&fb2
-meas tran vw3 avg v(we3,dl3) from=$&fa3 to=$&fb3
+let cell1 = v(we1) - v(dl1)
+meas tran vw1 avg cell1 from=$&fa1 to=$&fb1
+let cell2 = v(we2) - v(dl2)
+meas tran vw2 avg cell2 from=$&fa2 to=$&fb2
+let cell3 = v(we3) - v(dl3)
+meas tran vw3 avg cell3 from=$&fa3 to=$&fb3
 
 * hold bus around each channel change
 meas tran hold_before1 avg v(xch.hbus) from=280u to=299u

@@ -7,9 +7,10 @@
 * one test current a run: 1, 2, 10 or 100 MOhm, and a stop time for five periods
 .param rwork=1meg stop=60u
 
-* supplies ramp in the settling transient, and are DC at the operating point
-vdda vdda 0 dc {vdd} pwl(0 0 2u {vdd})
-vvddd vddd 0 dc {vddd} pwl(0 0 2u {vddd})
+* the settling transient switches the supplies on at t = 0, with the converter in reset
+.param settling=0
+vdda vdda 0 pwl(0 {settling ? 0 : vdd} 2u {vdd})
+vvddd vddd 0 pwl(0 {settling ? 0 : vddd} 2u {vddd})
 xlevels vref vwe 0 levels
 iibias vdda ibias 1u
 
@@ -18,10 +19,10 @@ xcell we1 we2 we3 re ce dl1 dl2 dl3 0 electrodes rw1={rwork} rw2=1meg rw3=1meg c
 + v(re)=0.8 v(ce)=0.8
 xch we1 we2 we3 re ce vref vwe ibias fout
 + sel1 sel2 sel3 hold1 hold2 hold3 park on run sink vdda 0 vddd channel
-xctl sel1 sel2 sel3 hold1 hold2 hold3 park on run sink 0 select_we1 run_at=10u
+xctl sel1 sel2 sel3 hold1 hold2 hold3 park on run sink 0 select_we1 run_at={settling ? 1 : 10u}
 
-* the working resistance as a number for the control block
-vresistance resistance 0 {rwork}
+* the working resistance in MOhm, as a number for the control block
+vresistance resistance 0 {rwork/1meg}
 
 .tran 20n {stop}
 
@@ -33,9 +34,10 @@ run
 * two periods from the second converter edge, whose ramp starts from a full reset
 meas tran first when v(fout)=0.6 rise=2
 meas tran last when v(fout)=0.6 rise=4
-meas tran vcell avg v(we1,dl1) from=$&first to=$&last
+let cell = v(we1) - v(dl1)
+meas tran vcell avg cell from=$&first to=$&last
 let frequency = 2/(last - first)
-let current = vcell/v(resistance)[0]
+let current = vcell/(v(resistance)[0]*1e6)
 echo "$&current $&frequency" >> linearity.dat
 .endc
 .end

@@ -4,9 +4,10 @@
 .include $ROOT/benches/levels.spice
 .include $ROOT/benches/select_we1.spice
 
-* supplies ramp in the settling transient, and are DC at the operating point
-vdda vdda 0 dc {vdd} pwl(0 0 2u {vdd})
-vvddd vddd 0 dc {vddd} pwl(0 0 2u {vddd})
+* the settling transient switches the supplies on at t = 0, with the converter in reset
+.param settling=0
+vdda vdda 0 pwl(0 {settling ? 0 : vdd} 2u {vdd})
+vvddd vddd 0 pwl(0 {settling ? 0 : vddd} 2u {vddd})
 xlevels vref vwe 0 levels
 iibias vdda ibias 1u
 

@@ -6,7 +6,8 @@
 * the latch node x of every shifter starts at this level, y at the other
 .param latch=1
 
-vdda vdda 0 {vdd}
+* vdda rises in 1 us with every latch in its initial state
+vdda vdda 0 pwl(0 0 1u {vdd})
 vvddd vddd 0 0
 xlevels vref vwe 0 levels
 iibias vdda ibias 0
@@ -38,11 +39,12 @@ save v(we1) v(we2) v(we3) v(re)
 foreach state 1 0
   alterparam latch = $state
   reset
-  tran 1u 10m
+  tran 1u 10m uic
   foreach pad 1 2 3
-    meas tran start_{$state}_{$pad} find v(we{$pad},re) at=0
-    meas tran high_{$state}_{$pad} max v(we{$pad},re) from=0 to=10m
-    meas tran low_{$state}_{$pad} min v(we{$pad},re) from=0 to=10m
+    let bias = v(we{$pad}) - v(re)
+    meas tran start_{$state}_{$pad} find bias at=2u
+    meas tran high_{$state}_{$pad} max bias from=2u to=10m
+    meas tran low_{$state}_{$pad} min bias from=2u to=10m
     print start_{$state}_{$pad} high_{$state}_{$pad} low_{$state}_{$pad} >> powerup.dat
   end
   destroy all

@@ -12,9 +12,8 @@ xlevels vref vwe 0 levels
 * the bias generator stops while the channel is down
 iibias vdda ibias pwl(0 1u 305u 1u 306u 0 10.3m 0 10.301m 1u)
 
+* cell, started from the operating point with WE1 on the readout
 xcell we1 we2 we3 re ce dl1 dl2 dl3 0 electrodes rw1=1meg rw2=1meg rw3=1meg cdl_ce=12u
-.ic v(we1)=1.35 v(we2)=1.35 v(we3)=1.35 v(dl1)=0.8 v(dl2)=0.8 v(dl3)=0.8
-+ v(re)=0.8 v(ce)=0.8
 
 xch we1 we2 we3 re ce vref vwe ibias fout
 + sel1 sel2 sel3 hold1 hold2 hold3 park on run sink vdda 0 vddd channel
@@ -50,7 +49,8 @@ let pd_a = -down
 
 * bias settles when it stays within 1 mV of its final value
 foreach pad 1 2 3
-  meas tran final{$pad} avg v(we{$pad},re) from=10.98m to=11m
+  let bias{$pad} = v(we{$pad}) - v(re)
+  meas tran final{$pad} avg bias{$pad} from=10.98m to=11m
   let error{$pad} = abs(v(we{$pad}) - v(re) - final{$pad})
   meas tran peak{$pad} max error{$pad} from=10.305m to=11m
   if peak{$pad} > 1e-3

@@ -131,10 +131,12 @@ proc settled::main {deck overrides} {
     set netlist [override $netlist $overrides]
     set top "* [file rootname [file tail $deck]]\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n"
 
+    # the deck's own switch for the settle: supplies from zero, converter in reset
+    set settle_netlist [override $netlist {settling=1}]
     set settle_deck [file join $directory settle.sp]
     set settle_data [file join $directory settle.raw]
     set channel [open $settle_deck w]
-    puts $channel "$top$netlist"
+    puts $channel "$top$settle_netlist"
     puts $channel ".control\nset filetype=ascii"
     puts $channel "tran 1u $settle_time [expr {$settle_time * 0.99}] uic"
     puts $channel "write $settle_data\n.endc\n.end"
@@ -150,7 +152,41 @@ proc settled::main {deck overrides} {
     puts -nonewline [run_ngspice $final_deck [file join $directory final.log]]
 }
 
+# Runs a deck with uic from the operating point that an earlier settled run wrote to
+# RAW: the nodes of the electrode cell start there, so no double layer recharges.
+proc settled::start_from {deck raw nodes} {
+    set directory $::env(SIGNOFF_DIR)
+    set values [read_final $raw]
+    set lines {}
+    foreach node $nodes {
+        if {![dict exists $values $node]} {
+            error "settled: node $node is not in $raw"
+        }
+        lappend lines "+ v($node)=[dict get $values $node]"
+    }
+    lassign [split_deck $deck [pwd]] netlist control
+    set top "* [file rootname [file tail $deck]]\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n"
+    set final_deck [file join $directory [file rootname [file tail $deck]].sp]
+    set channel [open $final_deck w]
+    puts $channel "$top[without_ic $netlist]"
+    puts $channel ".ic\n[join $lines \n]"
+    puts $channel ".control\n$control\n.endc\n.end"
+    close $channel
+    puts -nonewline [run_ngspice $final_deck [file join $directory [file rootname [file tail $deck]].log]]
+}
+
 if {[info exists argv0] && [file tail $argv0] eq "settled_op.tcl"} {
+    if {[lindex $argv 0] eq "--start"} {
+        if {[llength $argv] < 4} {
+            puts stderr "usage: tclsh scripts/settled_op.tcl --start DECK RAW NODE ?NODE ...?"
+            exit 2
+        }
+        if {[catch {settled::start_from [lindex $argv 1] [lindex $argv 2] [lrange $argv 3 end]} message]} {
+            puts stderr $message
+            exit 1
+        }
+        exit 0
+    }
     if {[llength $argv] < 1} {
         puts stderr "usage: tclsh scripts/settled_op.tcl DECK ?NAME=VALUE ...?"
         exit 2

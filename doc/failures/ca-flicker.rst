@@ -2,7 +2,7 @@ Control amplifier flicker noise from the class-AB bias
 =======================================================
 
 The first cut of the control amplifier had 5.6 uV/rtHz at 1 Hz input-referred,
-against the specification's 4 uV/rtHz. The input pair was not the cause. The
+against the 4 uV/rtHz of its budget. The input pair was not the cause. The
 floating class-AB source injects its current at the first-stage output through
 one PMOS source (1 uA) and removes it through one NMOS sink (1 uA), and the
 flicker noise of these two small mirrors and of their reference diodes reaches
