@@ -99,8 +99,9 @@ built yet names the bench that will cover it and stands in ``signoff/pending``.
        and the mean mirror current reads high by the mean sink current. Transients are
        silent and .noise is linear, so no row sees it.
      - serious
-     - The sequencer keeps the readout sink enabled only while settling and turns it off
-       before counting starts, so that charge balance keeps the mean correct.
+     - we_reg has a sink enable, and the sequencer keeps the readout sink enabled only
+       while settling and turns it off before counting starts, so that charge balance
+       keeps the mean correct. The hold regulator's sink stays enabled.
      - 5.5 nA transient bench with injected noise of the budgeted spectrum (not built yet)
    * - 12
      - The longest settle, 255 x 64 clk cycles, is 16.3 ms at 1 MHz and 1.6 ms at 10 MHz.
@@ -108,8 +109,9 @@ built yet names the bench that will cover it and stands in ``signoff/pending``.
        a 5.5 nA electrode at 10 MHz still carries 14 nA of recharge after 1.6 ms, so a
        wrong result can be marked valid.
      - serious
-     - Not fixed yet. The settle register must cover at least 50 ms at 10 MHz (a wider
-       register or a prescaler), with its own setting for first power-up.
+     - The settle time counts units of 64 x 16^settle_unit clk cycles (settle_unit[1:0]),
+       so settle_unit = 2 reaches 418 ms at 10 MHz. The datasheet will give a separate
+       settle time for first power-up and long power-down.
      - sequencer bench (not built yet)
    * - 13
      - Bias error and noise are held on the extracted core, but both rows sit in the

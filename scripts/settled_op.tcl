@@ -7,7 +7,7 @@
 # nodesets only start Newton's iteration, so the operating point is still the circuit's.
 
 namespace eval settled {
-    variable settle_time 3e-3
+    variable settle_time 20e-3
 }
 
 # The deck's netlist and its control block, with $ROOT expanded.
@@ -18,6 +18,18 @@ proc settled::split_deck {path root} {
     set channel [open $path r]
     set text [string map [list {$ROOT} $root] [read $channel]]
     close $channel
+
+    # ngspice expands no $ROOT, so the project's own includes are read in here
+    while {[regexp -line -indices "^\\.include ($root/\\S+)$" $text line file]} {
+        set name [string range $text {*}$file]
+        if {![file readable $name]} {
+            error "settled: no include $name"
+        }
+        set include [open $name r]
+        set body [string map [list {$ROOT} $root] [read $include]]
+        close $include
+        set text [string replace $text {*}$line $body]
+    }
     if {![regexp -nocase {^(.*?)\n\.control\n(.*?)\n\.endc\n} $text -> netlist control]} {
         error "settled: no .control block in $path"
     }
@@ -100,7 +112,7 @@ proc settled::nodeset_lines {nodes} {
     dict for {node value} $nodes {
         lappend lines "+ v($node)=$value"
     }
-    return ".nodeset\n[join $lines \n]"
+    return ".nodeset [string range [join $lines \n] 2 end]"
 }
 
 proc settled::run_ngspice {deck log} {
@@ -136,9 +148,10 @@ proc settled::main {deck overrides} {
     set settle_deck [file join $directory settle.sp]
     set settle_data [file join $directory settle.raw]
     set channel [open $settle_deck w]
-    puts $channel "$top$settle_netlist"
+    # the supplies' ramp through vddd_ok's trip stalls ngspice at the looser reltol
+    puts $channel "$top$settle_netlist\n.option reltol=1e-4"
     puts $channel ".control\nset filetype=ascii"
-    puts $channel "tran 1u $settle_time [expr {$settle_time * 0.99}] uic"
+    puts $channel "tran 5u $settle_time [expr {$settle_time * 0.99}] uic"
     puts $channel "write $settle_data\n.endc\n.end"
     close $channel
     run_ngspice $settle_deck [file join $directory settle.log]
@@ -169,7 +182,7 @@ proc settled::start_from {deck raw nodes} {
     set final_deck [file join $directory [file rootname [file tail $deck]].sp]
     set channel [open $final_deck w]
     puts $channel "$top[without_ic $netlist]"
-    puts $channel ".ic\n[join $lines \n]"
+    puts $channel ".ic [string range [join $lines \n] 2 end]"
     puts $channel ".control\n$control\n.endc\n.end"
     close $channel
     puts -nonewline [run_ngspice $final_deck [file join $directory [file rootname [file tail $deck]].log]]
