@@ -7,6 +7,7 @@
 # nodesets only start Newton's iteration, so the operating point is still the circuit's.
 
 namespace eval settled {
+    variable retries {reltol=1e-4 reltol=2e-3}
     variable settle_time 20e-3
 }
 
@@ -115,7 +116,7 @@ proc settled::nodeset_lines {nodes} {
     return ".nodeset [string range [join $lines \n] 2 end]"
 }
 
-proc settled::run_ngspice {deck log} {
+proc settled::attempt {deck log} {
     set here [pwd]
     cd [file dirname $deck]
     set status [catch {exec ngspice -b $deck > $log 2>@1} message]
@@ -123,11 +124,40 @@ proc settled::run_ngspice {deck log} {
     set channel [open $log r]
     set text [read $channel]
     close $channel
-    # a transient operating point is no DC solution, so it fails as well
-    if {$status != 0 || [regexp -nocase -line {^\s*error|could not be simulated|timestep too small|transient op started} $text]} {
-        error "settled: ngspice failed on $deck, see $log"
+    return [list $status $text]
+}
+
+# A transient operating point is no DC solution, so it fails as well. ngspice stalls
+# now and then on a converter edge ("timestep too small") for no fault of the circuit,
+# so such a run is tried again at two other tolerances before it counts as failed.
+proc settled::run_ngspice {deck log} {
+    variable retries
+    set failure {^\s*error|could not be simulated|timestep too small|transient op started}
+    set text ""
+    foreach option [list "" {*}$retries] {
+        set this_deck $deck
+        set this_log $log
+        if {$option ne ""} {
+            set this_deck "[file rootname $deck]_retry.sp"
+            set this_log "[file rootname $log]_retry.log"
+            set channel [open $deck r]
+            set body [read $channel]
+            close $channel
+            regsub {\n\.control\n} $body "\n.option $option\n.control\n" body
+            set channel [open $this_deck w]
+            puts -nonewline $channel $body
+            close $channel
+        }
+        lassign [attempt $this_deck $this_log] status text
+        if {$status == 0 && ![regexp -nocase -line $failure $text]} {
+            if {$option ne ""} {
+                puts "note: $deck ran at .option $option after a stall"
+            }
+            return $text
+        }
+        if {![regexp -nocase {timestep too small} $text]} break
     }
-    return $text
+    error "settled: ngspice failed on $this_deck, see $this_log"
 }
 
 proc settled::main {deck overrides} {
