@@ -30,7 +30,7 @@ vhigh high 0 {vddd}
 
 xseq clk rst_n pd_req low low low
 + low low high high low low low low low low high low low low fout
-+ sel1 sel2 sel3 hold1 hold2 hold3 park on run sink valid 0 sequencer_cosim
++ sel1 sel2 sel3 hold1 hold2 hold3 park on run sink 0 sequencer_cosim
 
 .tran 20n 11m uic
 

@@ -110,3 +110,15 @@ C {lab_pin.sym} 1220 470 0 1 {name=l65 lab=out}
 C {lab_pin.sym} 1180 500 0 0 {name=l66 lab=o2}
 C {lab_pin.sym} 1220 530 0 1 {name=l67 lab=vssa}
 C {lab_pin.sym} 1220 500 0 1 {name=l68 lab=vssa}
+C {capa.sym} 1500 500 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1500 470 0 1 {name=l69 lab=o1}
+C {lab_pin.sym} 1500 530 0 1 {name=l70 lab=vssa}
+T {estimated wire load: the snap loop needs its real node capacitance} 1530 490 0 0 0.2 0.2 {}
+C {capa.sym} 0 750 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 720 0 1 {name=l71 lab=o2}
+C {lab_pin.sym} 0 780 0 1 {name=l72 lab=vssa}
+T {estimated wire load} 30 740 0 0 0.2 0.2 {}
+C {capa.sym} 300 750 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 300 720 0 1 {name=l73 lab=hy}
+C {lab_pin.sym} 300 780 0 1 {name=l74 lab=vssa}
+T {estimated wire load} 330 740 0 0 0.2 0.2 {}

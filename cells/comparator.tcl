@@ -36,3 +36,8 @@ nmos MIN -w 0.5u -l 0.45u -d pdb -g pd -s vssa -b vssa
 # output inverter
 pmos MXP -w 2u -l 0.4u -d out -g o2 -s vdda -b vdda -why "output inverter: 2:1 for hv PMOS"
 nmos MXN -w 1u -l 0.45u -d out -g o2 -s vssa -b vssa
+
+# wiring
+wireload Cw1 -c 5f -net o1 -why "estimated wire load: the snap loop needs its real node capacitance"
+wireload Cw2 -c 5f -net o2 -why "estimated wire load"
+wireload Cw3 -c 2f -net hy -why "estimated wire load"

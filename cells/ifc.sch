@@ -221,3 +221,15 @@ C {capa.sym} 900 1500 0 0 {name=Cw3 m=1 value=3f footprint=1206 device="ceramic 
 C {lab_pin.sym} 900 1470 0 1 {name=l152 lab=cmp}
 C {lab_pin.sym} 900 1530 0 1 {name=l153 lab=vssa}
 T {estimated wire load} 930 1490 0 0 0.2 0.2 {}
+C {capa.sym} 1200 1500 0 0 {name=Cw4 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1200 1470 0 1 {name=l154 lab=q}
+C {lab_pin.sym} 1200 1530 0 1 {name=l155 lab=vssa}
+T {estimated wire load: latch nodes} 1230 1490 0 0 0.2 0.2 {}
+C {capa.sym} 1500 1500 0 0 {name=Cw5 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1500 1470 0 1 {name=l156 lab=qb}
+C {lab_pin.sym} 1500 1530 0 1 {name=l157 lab=vssa}
+T {estimated wire load: latch nodes} 1530 1490 0 0 0.2 0.2 {}
+C {capa.sym} 0 1750 0 0 {name=Cw6 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 1720 0 1 {name=l158 lab=dly}
+C {lab_pin.sym} 0 1780 0 1 {name=l159 lab=vssa}
+T {estimated wire load} 30 1740 0 0 0.2 0.2 {}

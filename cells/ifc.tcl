@@ -68,3 +68,6 @@ nmos MN16 -w 0.5u -l 0.45u -d rstn -g rst -s vssa -b vssa
 wireload Cw1 -c 10f -net iin -why "estimated wire load"
 wireload Cw2 -c 5f -net rst -why "estimated wire load"
 wireload Cw3 -c 3f -net cmp -why "estimated wire load"
+wireload Cw4 -c 3f -net q -why "estimated wire load: latch nodes"
+wireload Cw5 -c 3f -net qb -why "estimated wire load: latch nodes"
+wireload Cw6 -c 3f -net dly -why "estimated wire load"

@@ -77,7 +77,7 @@ proc figures::bias {values} {
 proc figures::channel {values} {
     variable design_gain
     set gains {}
-    foreach {pad periods resistance} {1 8 1e6 2 8 2e6 3 8 10e6} {
+    foreach {pad periods resistance} {1 4 1e6 2 4 2e6 3 3 10e6} {
         lassign [need $values fa$pad fb$pad vw$pad] start end voltage
         if {$end <= $start || $voltage <= 0} {
             error "figures: channel $pad has no valid period or current"

@@ -32,8 +32,8 @@ test bias-known {signed worst pad of the bias bench} -body {
     list [figure $output bias_we2_mv] [figure $output bias_error_mv]
 } -result {-2.2 3.1}
 
-# 8 periods in 80 and 160 us at 550 and 275 nA give 181.82 Hz/nA. WE3 runs at 10.1 kHz
-# at 55 nA, 183.64 Hz/nA: 1.010 % above the design gain and 0.664 % above the mean.
+# 4 periods in 40 and 80 us at 550 and 275 nA give 181.82 Hz/nA. WE3 runs 3 periods at
+# 10.1 kHz at 55 nA, 183.64 Hz/nA: 1.010 % above the design gain and 0.664 % above the mean.
 test channel-known {gain and spread of the channel bench} -body {
     set output [run_figures channel [file join $cases figures_channel.dat]]
     list [format %.3f [figure $output gain_error_pct]] [format %.3f [figure $output mux_error_pct]] \
