@@ -16,7 +16,7 @@ iibias vdda ibias 1u
 
 xcell we1 we2 we3 re ce dl1 dl2 dl3 0 electrodes rw1={rwork} rw2=1meg rw3=1meg cdl_ce=12u
 .ic v(we1)=1.35 v(we2)=1.35 v(we3)=1.35 v(dl1)=0.8 v(dl2)=0.8 v(dl3)=0.8
-+ v(re)=0.8 v(ce)=0.8
++ v(re)=0.8 v(ce)=0.69 v(xcell.sol)=0.8 v(xcell.dlc)=0.8 v(xcell.dlr)=0.8
 xch we1 we2 we3 re ce vref vwe ibias fout
 + sel1 sel2 sel3 hold1 hold2 hold3 park on run sink vdda 0 vddd channel
 xctl sel1 sel2 sel3 hold1 hold2 hold3 park on run sink 0 select_we1 run_at={settling ? 1 : 10u}

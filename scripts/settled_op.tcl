@@ -8,7 +8,7 @@
 
 namespace eval settled {
     variable retries {reltol=1e-4 reltol=2e-3}
-    variable settle_time 20e-3
+    variable settle_time 3e-3
 }
 
 # The deck's netlist and its control block, with $ROOT expanded.
@@ -181,7 +181,7 @@ proc settled::main {deck overrides} {
     # the supplies' ramp through vddd_ok's trip stalls ngspice at the looser reltol
     puts $channel "$top$settle_netlist\n.option reltol=1e-4"
     puts $channel ".control\nset filetype=ascii"
-    puts $channel "tran 5u $settle_time [expr {$settle_time * 0.99}] uic"
+    puts $channel "tran 1u $settle_time [expr {$settle_time * 0.99}] uic"
     puts $channel "write $settle_data\n.endc\n.end"
     close $channel
     run_ngspice $settle_deck [file join $directory settle.log]

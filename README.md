@@ -23,7 +23,16 @@ sg13g2_stdcell logic on 1.2 V, from 0 to 70 C.
 
 ## Results
 
+Every figure below is from the schematic (xschem netlists of the leaf cells, kit devices,
+estimated wire loads), simulated by `signoff sim signoff/maumuxstat.toml BENCH --corner C`
+at the nominal sample, except where a row says otherwise. The model, the sequencer's own
+bench, its flow and the layout are not built yet, and every row that is not met at every
+corner stands in `signoff/pending` with its reason.
+
 RESULTS_TABLE
+
+Noise is an estimate from .noise at the operating point, with the converter held in reset,
+because ngspice has no periodic noise analysis and its devices are silent in transient.
 
 ## How the channel works
 
