@@ -9,8 +9,8 @@
 
 * the operating point converges from its nodesets only at the tighter tolerance
 .option reltol=1e-4
-vdda vdda 0 pwl(0 {settling ? 0 : vdd} 2u {vdd})
-vvddd vddd 0 pwl(0 {settling ? 0 : vddd} 2u {vddd})
+vdda vdda 0 pwl(0 {settling ? 0 : vdd} 20u {vdd})
+vvddd vddd 0 pwl(0 {settling ? 0 : vddd} 20u {vddd})
 xlevels vref vwe 0 levels
 iibias vdda ibias 1u
 

@@ -9,8 +9,8 @@
 
 * the settling transient switches the supplies on at t = 0, with the converter in reset
 .param settling=0
-vdda vdda 0 pwl(0 {settling ? 0 : vdd} 2u {vdd})
-vvddd vddd 0 pwl(0 {settling ? 0 : vddd} 2u {vddd})
+vdda vdda 0 pwl(0 {settling ? 0 : vdd} 20u {vdd})
+vvddd vddd 0 pwl(0 {settling ? 0 : vddd} 20u {vddd})
 xlevels vref vwe 0 levels
 iibias vdda ibias 1u
 

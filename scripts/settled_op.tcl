@@ -7,7 +7,7 @@
 # nodesets only start Newton's iteration, so the operating point is still the circuit's.
 
 namespace eval settled {
-    variable retries {reltol=1e-4 reltol=2e-3}
+    variable retries {reltol=1e-4 method=trap}
     variable settle_time 3e-3
 }
 
@@ -129,7 +129,8 @@ proc settled::attempt {deck log} {
 
 # A transient operating point is no DC solution, so it fails as well. ngspice stalls
 # now and then on a converter edge ("timestep too small") for no fault of the circuit,
-# so such a run is tried again at two other tolerances before it counts as failed.
+# so such a run is tried again at a tighter tolerance and with the trapezoidal rule
+# before it counts as failed.
 proc settled::run_ngspice {deck log} {
     variable retries
     set failure {^\s*error|could not be simulated|timestep too small|transient op started}
