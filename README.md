@@ -29,7 +29,18 @@ at the nominal sample, except where a row says otherwise. The model, the sequenc
 bench, its flow and the layout are not built yet, and every row that is not met at every
 corner stands in `signoff/pending` with its reason.
 
-RESULTS_TABLE
+| Row (limit) | tt | ss | ff | Bench |
+|---|---|---|---|---|
+| Bias error, nominal sample (within 5 mV) | -0.12 mV | -0.09 mV | -0.31 mV | bias |
+| Noise, 0.01 to 1 Hz at 100 MOhm (50 pA) | 34.1 pA | not measured | 35.6 pA | noise |
+| Least phase margin, 12 loop cases (50 deg) | 65.0 deg | 65.5 deg | 64.1 deg | loops |
+| Regulator output margin at 110 MOhm (own row, 0 mV) | 283.5 mV | not measured | 165.3 mV | ota_margin |
+| Pad move at power-up without vddd (own row, 1 mV) | 0.11 mV | not measured | 0.096 mV | powerup |
+| Converter at 549.8, 274.9, 54.99 nA | 98.01, 49.07, 9.834 kHz | not measured | not measured | linearity |
+
+The loops figures were measured before the benches' electrode cell started nearer its
+equilibrium; the bench itself did not change. The multiplexed channel, the wake bench and the
+5.5 nA point of the linearity bench are still open, as `signoff/pending` says.
 
 Noise is an estimate from .noise at the operating point, with the converter held in reset,
 because ngspice has no periodic noise analysis and its devices are silent in transient.
