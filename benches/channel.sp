@@ -37,7 +37,7 @@ xseq clk rst_n low chan1 chan0 low
 + low low high high low low low high low low low low low low fout
 + sel1 sel2 sel3 hold1 hold2 hold3 park on run sink 0 sequencer_cosim
 
-.tran 20n 3650u uic
+.tran 20n 3750u uic
 
 .control
 set num_threads=1
