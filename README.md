@@ -37,11 +37,12 @@ corner stands in `signoff/pending` with its reason.
 | Regulator output margin at 110 MOhm (own row, 0 mV) | 283.5 mV | not measured | 165.3 mV | ota_margin |
 | Pad move at power-up without vddd (own row, 1 mV) | 0.11 mV | not measured | 0.096 mV | powerup |
 | Converter at 549.8, 274.9, 54.99 nA | 98.01, 49.07, 9.834 kHz | not measured | not measured | linearity |
-| Channel gain, WE1 and WE2 after 1 ms settle (sequencer acting) | not measured | 163.2, 163.1 Hz/nA | not measured | channel (CI run, ss) |
+| Channel gain, WE1 and WE2 after 1 ms settle (sequencer acting) | 178.7, 177.9 Hz/nA | 163.2, 163.1 Hz/nA | not measured | channel (CI run, tt retry at reltol 1e-4, and ss) |
 
 The loops figures come from runs made before the loops bench's electrode cell was started
-nearer its equilibrium. The channel row at ss comes from the clean-clone
-CI run of this commit's parent. The multiplexed channel at tt, the wake bench and the
+nearer its equilibrium. The channel row comes from the clean-clone
+CI run of the commit before the channel bench was lengthened, where the third window (WE3) fell
+past the bench's end. The multiplexed channel's third reading, the wake bench and the
 5.5 nA point of the linearity bench are still open, as `signoff/pending` says.
 
 Noise is an estimate from .noise at the operating point, with the converter held in reset,
