@@ -108,12 +108,27 @@ proc settled::without_ic {netlist} {
     return $netlist
 }
 
-proc settled::nodeset_lines {nodes} {
+# A .nodeset or .ic card from a dict of node voltages.
+proc settled::card {name nodes} {
     set lines {}
     dict for {node value} $nodes {
         lappend lines "+ v($node)=$value"
     }
-    return ".nodeset [string range [join $lines \n] 2 end]"
+    return ".$name [string range [join $lines \n] 2 end]"
+}
+
+proc settled::nodeset_lines {nodes} {
+    return [card nodeset $nodes]
+}
+
+# Title, models and cells of a deck written for the command's own runs.
+proc settled::top {deck} {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists ::env($name)]} {
+            error "settled: $name is not set"
+        }
+    }
+    return "* [file rootname [file tail $deck]]\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n"
 }
 
 proc settled::attempt {deck log} {
@@ -163,16 +178,10 @@ proc settled::run_ngspice {deck log} {
 
 proc settled::main {deck overrides} {
     variable settle_time
-    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
-        if {![info exists ::env($name)]} {
-            error "settled: $name is not set"
-        }
-    }
-    set root [pwd]
+    set top [top $deck]
     set directory $::env(SIGNOFF_DIR)
-    lassign [split_deck $deck $root] netlist control
+    lassign [split_deck $deck [pwd]] netlist control
     set netlist [override $netlist $overrides]
-    set top "* [file rootname [file tail $deck]]\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n"
 
     # the deck's own switch for the settle: supplies from zero, converter in reset
     set settle_netlist [override $netlist {settling=1}]
@@ -199,21 +208,21 @@ proc settled::main {deck overrides} {
 # Runs a deck with uic from the operating point that an earlier settled run wrote to
 # RAW: the nodes of the electrode cell start there, so no double layer recharges.
 proc settled::start_from {deck raw nodes} {
+    set top [top $deck]
     set directory $::env(SIGNOFF_DIR)
     set values [read_final $raw]
-    set lines {}
+    set start [dict create]
     foreach node $nodes {
         if {![dict exists $values $node]} {
             error "settled: node $node is not in $raw"
         }
-        lappend lines "+ v($node)=[dict get $values $node]"
+        dict set start $node [dict get $values $node]
     }
     lassign [split_deck $deck [pwd]] netlist control
-    set top "* [file rootname [file tail $deck]]\n.include $::env(SIGNOFF_HEADER)\n.include $::env(SIGNOFF_NETLIST)\n"
     set final_deck [file join $directory [file rootname [file tail $deck]].sp]
     set channel [open $final_deck w]
     puts $channel "$top[without_ic $netlist]"
-    puts $channel ".ic [string range [join $lines \n] 2 end]"
+    puts $channel [card ic $start]
     puts $channel ".control\n$control\n.endc\n.end"
     close $channel
     puts -nonewline [run_ngspice $final_deck [file join $directory [file rootname [file tail $deck]].log]]
