@@ -7,37 +7,39 @@
 .param rw1=1meg rw2=2meg rw3=10meg
 
 * supplies and levels
-* supplies switch on at t = 0 with the double layers charged, as after a long power-down
-vdda vdda 0 pwl(0 0 2u {vdd})
-vvddd vddd 0 pwl(0 0 2u {vddd})
+vdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
 xlevels vref vwe 0 levels
 iibias vdda ibias 1u
 
-* cell, started from the operating point with WE1 on the readout
 xcell we1 we2 we3 re ce dl1 dl2 dl3 0 electrodes rw1={rw1} rw2={rw2} rw3={rw3} cdl_ce=12u
 
 xch we1 we2 we3 re ce vref vwe ibias fout
 + sel1 sel2 sel3 hold1 hold2 hold3 park on run sink vdda 0 vddd channel
 
 * logic inputs: clk 1 MHz, settle 16 x 64 cycles, gate 2^3 periods
-* The double layers recharge through 190 Ohm after wake and after each change, with
-* a time constant of 0.2 to 0.3 ms, so every reading waits 1 ms.
-vclk clk_s 0 pulse(0 {vddd} 0.5u 1n 1n 0.499u 1u)
-rclk clk_s clk 50
+* An arriving electrode steps by the two regulators' offset difference and its double
+* layer recharges with about 0.25 ms, so each change waits the 1 ms settle.
+vclock_rate rate 0 1
+aclock rate clk clock
+.model clock d_osc(cntl_array=[0 1] freq_array=[1meg 1meg] duty_cycle=0.5 init_phase=180
++ rise_delay=1n fall_delay=1n)
 vrst rst_s 0 pwl(0 0 2u 0 2.001u {vddd})
 rrst rst_s rst_n 50
-vchan1 chan1_s 0 pwl(0 0 2250u 0 2250.001u {vddd})
+vchan1 chan1_s 0 pwl(0 0 1250u 0 1250.001u {vddd})
 rchan1 chan1_s chan1 50
-vchan0 chan0_s 0 pwl(0 0 1110u 0 1110.001u {vddd} 2250u {vddd} 2250.001u 0)
+vchan0 chan0_s 0 pwl(0 0 100u 0 100.001u {vddd} 1250u {vddd} 1250.001u 0)
 rchan0 chan0_s chan0 50
 vlow low 0 0
 vhigh high 0 {vddd}
 
+* the operating point reads WE1 with the converter in reset; the sequencer takes over
+* at 30 us, once it has woken the channel into the same state
 xseq clk rst_n low chan1 chan0 low
 + low low high high low low low high low low low low low low fout
-+ sel1 sel2 sel3 hold1 hold2 hold3 park on run sink 0 sequencer_cosim
++ sel1 sel2 sel3 hold1 hold2 hold3 park on run sink 0 sequencer_cosim start=1 handover=30u
 
-.tran 20n 3750u uic
+.tran 20n 2650u 0 1u
 
 .control
 set num_threads=1
@@ -45,12 +47,12 @@ save v(fout) v(we1) v(we2) v(we3) v(dl1) v(dl2) v(dl3) v(xch.hbus) v(vwe)
 run
 
 * converter frequency over four, four and three periods in each channel's window
-meas tran fa1 when v(fout)=0.6 rise=1 td=1060u
-meas tran fb1 when v(fout)=0.6 rise=5 td=1060u
-meas tran fa2 when v(fout)=0.6 rise=1 td=2160u
-meas tran fb2 when v(fout)=0.6 rise=5 td=2160u
-meas tran fa3 when v(fout)=0.6 rise=1 td=3300u
-meas tran fb3 when v(fout)=0.6 rise=4 td=3300u
+meas tran fa1 when v(fout)=0.6 rise=1 td=40u
+meas tran fb1 when v(fout)=0.6 rise=5 td=40u
+meas tran fa2 when v(fout)=0.6 rise=1 td=1135u
+meas tran fb2 when v(fout)=0.6 rise=5 td=1135u
+meas tran fa3 when v(fout)=0.6 rise=1 td=2285u
+meas tran fb3 when v(fout)=0.6 rise=4 td=2285u
 
 * cell currents from the working resistors over the same windows
 let cell1 = v(we1) - v(dl1)
@@ -61,12 +63,12 @@ let cell3 = v(we3) - v(dl3)
 meas tran vw3 avg cell3 from=$&fa3 to=$&fb3
 
 * hold bus around each channel change
-meas tran hold_before1 avg v(xch.hbus) from=1090u to=1109u
-meas tran hold_max1 max v(xch.hbus) from=1110u to=1190u
-meas tran hold_min1 min v(xch.hbus) from=1110u to=1190u
-meas tran hold_before2 avg v(xch.hbus) from=2230u to=2249u
-meas tran hold_max2 max v(xch.hbus) from=2250u to=2330u
-meas tran hold_min2 min v(xch.hbus) from=2250u to=2330u
+meas tran hold_before1 avg v(xch.hbus) from=80u to=99u
+meas tran hold_max1 max v(xch.hbus) from=100u to=180u
+meas tran hold_min1 min v(xch.hbus) from=100u to=180u
+meas tran hold_before2 avg v(xch.hbus) from=1230u to=1249u
+meas tran hold_max2 max v(xch.hbus) from=1250u to=1330u
+meas tran hold_min2 min v(xch.hbus) from=1250u to=1330u
 
 set numdgt=10
 print fa1 fb1 fa2 fb2 fa3 fb3 vw1 vw2 vw3 > channel.dat

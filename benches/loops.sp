@@ -6,24 +6,17 @@
 
 .param rwork=1meg cdlce=12u
 
-* the settling transient switches the supplies on at t = 0, with the converter in reset
-.param settling=0
-
-* the operating point converges from its nodesets only at the tighter tolerance
-.option reltol=1e-4
-vdda vdda 0 pwl(0 {settling ? 0 : vdd} 20u {vdd})
-vvddd vddd 0 pwl(0 {settling ? 0 : vddd} 20u {vddd})
+vdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
 xlevels vref vwe 0 levels
 iibias vdda ibias 1u
 
 xcell we1 we2 we3 re ca_forward dl1 dl2 dl3 0 electrodes
 + rw1={rwork} rw2={rwork} rw3={rwork} cdl_ce={cdlce}
-.ic v(we1)=1.35 v(we2)=1.35 v(we3)=1.35 v(dl1)=0.8 v(dl2)=0.8 v(dl3)=0.8
-+ v(re)=0.8 v(ca_forward)=0.635 v(xcell.sol)=0.8 v(xcell.dlc)=0.8 v(xcell.dlr)=0.8
 xcore we1 we2 we3 re ca_return vref vwe ibias fout
 + sel1 sel2 sel3 hold1 hold2 hold3 park on run sink
 + readout_return readout_forward hold_return hold_forward vdda 0 vddd channel_core
-xctl sel1 sel2 sel3 hold1 hold2 hold3 park on run sink 0 select_we1 run_at=1
+xctl sel1 sel2 sel3 hold1 hold2 hold3 park on run sink 0 select_we1
 
 * probes: forward side feeds the amplifier, return side is driven by the loop
 vca ca_forward ca_return dc 0 ac 0

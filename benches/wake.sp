@@ -4,23 +4,24 @@
 .include $ROOT/benches/levels.spice
 .include $ROOT/benches/sequencer.spice
 
-* supplies switch on at t = 0 with the double layers charged, as after a long power-down
-vdda vdda 0 pwl(0 0 2u {vdd})
-vvddd vddd 0 pwl(0 0 2u {vddd})
+vdda vdda 0 {vdd}
+vvddd vddd 0 {vddd}
 xlevels vref vwe 0 levels
 
 * the bias generator stops while the channel is down
 iibias vdda ibias pwl(0 1u 305u 1u 306u 0 10.3m 0 10.301m 1u)
 
-* cell, started from the operating point with WE1 on the readout
 xcell we1 we2 we3 re ce dl1 dl2 dl3 0 electrodes rw1=1meg rw2=1meg rw3=1meg cdl_ce=12u
 
 xch we1 we2 we3 re ce vref vwe ibias fout
 + sel1 sel2 sel3 hold1 hold2 hold3 park on run sink vdda 0 vddd channel
 
-* logic inputs: clk 1 MHz, WE1 selected, power-down from 300 us to 10.305 ms
-vclk clk_s 0 pulse(0 {vddd} 0.5u 1n 1n 0.499u 1u)
-rclk clk_s clk 50
+* logic inputs: clk 1 MHz, WE1 selected, settle 2 x 64 cycles, power-down from 300 us
+* to 10.305 ms
+vclock_rate rate 0 1
+aclock rate clk clock
+.model clock d_osc(cntl_array=[0 1] freq_array=[1meg 1meg] duty_cycle=0.5 init_phase=180
++ rise_delay=1n fall_delay=1n)
 vrst rst_s 0 pwl(0 0 2u 0 2.001u {vddd})
 rrst rst_s rst_n 50
 vpd pd_s 0 pwl(0 0 300u 0 300.001u {vddd} 10.305m {vddd} 10.305001m 0)
@@ -28,11 +29,13 @@ rpd pd_s pd_req 50
 vlow low 0 0
 vhigh high 0 {vddd}
 
+* the operating point reads WE1 with the converter in reset; the sequencer takes over
+* at 30 us, once it has woken the channel into the same state
 xseq clk rst_n pd_req low low low
 + low low high high low low low low low low high low low low fout
-+ sel1 sel2 sel3 hold1 hold2 hold3 park on run sink 0 sequencer_cosim
++ sel1 sel2 sel3 hold1 hold2 hold3 park on run sink 0 sequencer_cosim start=1 handover=30u
 
-.tran 20n 11m uic
+.tran 20n 12.4m 0 1u
 
 .control
 set num_threads=1
@@ -42,17 +45,17 @@ run
 
 let wake_at = 10.305e-3
 meas tran count_at when v(fout)=0.6 rise=1 td=10.305m
-meas tran active avg i(vdda) from=200u to=290u
+meas tran active avg i(vdda) from=150u to=290u
 meas tran down avg i(vdda) from=9.3m to=10.3m
 let active_a = -active
 let pd_a = -down
 
-* bias settles when it stays within 1 mV of its final value
+* bias settles when it stays within 1 mV of its value 2 ms after wake
 foreach pad 1 2 3
   let bias{$pad} = v(we{$pad}) - v(re)
-  meas tran final{$pad} avg bias{$pad} from=10.98m to=11m
+  meas tran final{$pad} avg bias{$pad} from=12.38m to=12.4m
   let error{$pad} = abs(v(we{$pad}) - v(re) - final{$pad})
-  meas tran peak{$pad} max error{$pad} from=10.305m to=11m
+  meas tran peak{$pad} max error{$pad} from=10.305m to=12.4m
   if peak{$pad} > 1e-3
     meas tran settle{$pad} when error{$pad}=1e-3 cross=last
   else

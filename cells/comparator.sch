@@ -41,36 +41,37 @@ C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=d1}
 C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=d1}
 C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=vssa}
 C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=vssa}
-T {load: short L, fast first pole} 1250 -20 0 0 0.2 0.2 {}
+T {load diodes: low-impedance first stage} 1250 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1500 0 0 0 {name=M4 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=o1}
-C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=d1}
+C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=o1}
 C {lab_pin.sym} 1520 30 0 1 {name=l23 lab=vssa}
 C {lab_pin.sym} 1520 0 0 1 {name=l24 lab=vssa}
-T {load: short L, fast first pole} 1550 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 250 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 220 0 1 {name=l25 lab=o2}
+T {load diodes: low-impedance first stage} 1550 -20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 250 0 0 {name=M3X l=0.5u w=0.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 220 0 1 {name=l25 lab=d1}
 C {lab_pin.sym} -20 250 0 0 {name=l26 lab=o1}
 C {lab_pin.sym} 20 280 0 1 {name=l27 lab=vssa}
 C {lab_pin.sym} 20 250 0 1 {name=l28 lab=vssa}
-T {gain stage: 2x load W, small gate on o1} 50 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 250 0 0 {name=M6 l=2u w=6u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 220 0 1 {name=l29 lab=vdda}
-C {lab_pin.sym} 280 250 0 0 {name=l30 lab=ib}
-C {lab_pin.sym} 320 280 0 1 {name=l31 lab=o2}
-C {lab_pin.sym} 320 250 0 1 {name=l32 lab=vdda}
-T {gain stage load: 3 uA} 350 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 250 0 0 {name=MH1 l=2u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 220 0 1 {name=l33 lab=vdda}
-C {lab_pin.sym} 580 250 0 0 {name=l34 lab=ib}
-C {lab_pin.sym} 620 280 0 1 {name=l35 lab=hy}
-C {lab_pin.sym} 620 250 0 1 {name=l36 lab=vdda}
-T {snap: 0.25 uA into o1 once o2 falls} 650 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 250 0 0 {name=MH2 l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 220 0 1 {name=l37 lab=hy}
-C {lab_pin.sym} 880 250 0 0 {name=l38 lab=o2}
-C {lab_pin.sym} 920 280 0 1 {name=l39 lab=o1}
+T {cross pair: 0.9 times the diodes, gain without hysteresis} 50 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 250 0 0 {name=M4X l=0.5u w=0.9u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 320 220 0 1 {name=l29 lab=o1}
+C {lab_pin.sym} 280 250 0 0 {name=l30 lab=d1}
+C {lab_pin.sym} 320 280 0 1 {name=l31 lab=vssa}
+C {lab_pin.sym} 320 250 0 1 {name=l32 lab=vssa}
+T {cross pair: 0.9 times the diodes, gain without hysteresis} 350 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 600 250 0 0 {name=M5 l=0.5u w=1.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 620 220 0 1 {name=l33 lab=o2}
+C {lab_pin.sym} 580 250 0 0 {name=l34 lab=o1}
+C {lab_pin.sym} 620 280 0 1 {name=l35 lab=vssa}
+C {lab_pin.sym} 620 250 0 1 {name=l36 lab=vssa}
+T {gain stage: 1.8 times the o1 diode, trips about 1 mV below vref} 650 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 900 250 0 0 {name=M6 l=2u w=6u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 920 220 0 1 {name=l37 lab=vdda}
+C {lab_pin.sym} 880 250 0 0 {name=l38 lab=ib}
+C {lab_pin.sym} 920 280 0 1 {name=l39 lab=o2}
 C {lab_pin.sym} 920 250 0 1 {name=l40 lab=vdda}
+T {gain stage load: 3 uA} 950 230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1200 250 0 0 {name=MBP l=0.4u w=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 220 0 1 {name=l41 lab=vdda}
 C {lab_pin.sym} 1180 250 0 0 {name=l42 lab=pdb}
@@ -113,12 +114,24 @@ C {lab_pin.sym} 1220 500 0 1 {name=l68 lab=vssa}
 C {capa.sym} 1500 500 0 0 {name=Cw1 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 1500 470 0 1 {name=l69 lab=o1}
 C {lab_pin.sym} 1500 530 0 1 {name=l70 lab=vssa}
-T {estimated wire load: the snap loop needs its real node capacitance} 1530 490 0 0 0.2 0.2 {}
+T {estimated wire load} 1530 490 0 0 0.2 0.2 {}
 C {capa.sym} 0 750 0 0 {name=Cw2 m=1 value=5f footprint=1206 device="ceramic capacitor"}
 C {lab_pin.sym} 0 720 0 1 {name=l71 lab=o2}
 C {lab_pin.sym} 0 780 0 1 {name=l72 lab=vssa}
 T {estimated wire load} 30 740 0 0 0.2 0.2 {}
-C {capa.sym} 300 750 0 0 {name=Cw3 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 300 720 0 1 {name=l73 lab=hy}
+C {capa.sym} 300 750 0 0 {name=Cw3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 300 720 0 1 {name=l73 lab=d1}
 C {lab_pin.sym} 300 780 0 1 {name=l74 lab=vssa}
 T {estimated wire load} 330 740 0 0 0.2 0.2 {}
+C {capa.sym} 600 750 0 0 {name=Cw4 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 600 720 0 1 {name=l75 lab=tail}
+C {lab_pin.sym} 600 780 0 1 {name=l76 lab=vssa}
+T {estimated wire load} 630 740 0 0 0.2 0.2 {}
+C {capa.sym} 900 750 0 0 {name=Cw5 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 900 720 0 1 {name=l77 lab=pdb}
+C {lab_pin.sym} 900 780 0 1 {name=l78 lab=vssa}
+T {estimated wire load: 20 um to the clamps} 930 740 0 0 0.2 0.2 {}
+C {capa.sym} 1200 750 0 0 {name=Cw6 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1200 720 0 1 {name=l79 lab=ib}
+C {lab_pin.sym} 1200 780 0 1 {name=l80 lab=vssa}
+T {estimated wire load: 30 um along the bias gates} 1230 740 0 0 0.2 0.2 {}

@@ -15,16 +15,14 @@ pmos MT -w 10u -l 2u -ng 5 -d tail -g ib -s vdda -b vdda -why "tail: 5 uA, L 2 u
 # input stage
 pmos M1 -w 10u -l 1u -ng 2 -d d1 -g inp -s tail -b vdda -why "pair: 10 um2, 1.4 mV sigma"
 pmos M2 -w 10u -l 1u -ng 2 -d o1 -g inn -s tail -b vdda -why "pair: 10 um2, 1.4 mV sigma"
-nmos M3 -w 1u -l 0.5u -d d1 -g d1 -s vssa -b vssa -why "load: short L, fast first pole"
-nmos M4 -w 1u -l 0.5u -d o1 -g d1 -s vssa -b vssa -why "load: short L, fast first pole"
+nmos M3 -w 1u -l 0.5u -d d1 -g d1 -s vssa -b vssa -why "load diodes: low-impedance first stage"
+nmos M4 -w 1u -l 0.5u -d o1 -g o1 -s vssa -b vssa -why "load diodes: low-impedance first stage"
+nmos M3X -w 0.9u -l 0.5u -d d1 -g o1 -s vssa -b vssa -why "cross pair: 0.9 times the diodes, gain without hysteresis"
+nmos M4X -w 0.9u -l 0.5u -d o1 -g d1 -s vssa -b vssa -why "cross pair: 0.9 times the diodes, gain without hysteresis"
 
 # gain stage
-nmos M5 -w 2u -l 0.5u -d o2 -g o1 -s vssa -b vssa -why "gain stage: 2x load W, small gate on o1"
+nmos M5 -w 1.8u -l 0.5u -d o2 -g o1 -s vssa -b vssa -why "gain stage: 1.8 times the o1 diode, trips about 1 mV below vref"
 pmos M6 -w 6u -l 2u -ng 4 -d o2 -g ib -s vdda -b vdda -why "gain stage load: 3 uA"
-
-# hysteresis
-pmos MH1 -w 0.5u -l 2u -d hy -g ib -s vdda -b vdda -why "snap: 0.25 uA into o1 once o2 falls"
-pmos MH2 -w 0.5u -l 0.4u -d o1 -g o2 -s hy -b vdda
 
 # power-down
 pmos MBP -w 0.5u -l 0.4u -d ib -g pdb -s vdda -b vdda -why "pd clamps: minimum size"
@@ -38,6 +36,9 @@ pmos MXP -w 2u -l 0.4u -d out -g o2 -s vdda -b vdda -why "output inverter: 2:1 f
 nmos MXN -w 1u -l 0.45u -d out -g o2 -s vssa -b vssa
 
 # wiring
-wireload Cw1 -c 5f -net o1 -why "estimated wire load: the snap loop needs its real node capacitance"
+wireload Cw1 -c 5f -net o1 -why "estimated wire load"
 wireload Cw2 -c 5f -net o2 -why "estimated wire load"
-wireload Cw3 -c 2f -net hy -why "estimated wire load"
+wireload Cw3 -c 1f -net d1 -why "estimated wire load"
+wireload Cw4 -c 1f -net tail -why "estimated wire load"
+wireload Cw5 -c 2f -net pdb -why "estimated wire load: 20 um to the clamps"
+wireload Cw6 -c 3f -net ib -why "estimated wire load: 30 um along the bias gates"

@@ -233,3 +233,51 @@ C {capa.sym} 0 1750 0 0 {name=Cw6 m=1 value=3f footprint=1206 device="ceramic ca
 C {lab_pin.sym} 0 1720 0 1 {name=l158 lab=dly}
 C {lab_pin.sym} 0 1780 0 1 {name=l159 lab=vssa}
 T {estimated wire load} 30 1740 0 0 0.2 0.2 {}
+C {capa.sym} 300 1750 0 0 {name=Cw7 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 300 1720 0 1 {name=l160 lab=q_s1}
+C {lab_pin.sym} 300 1780 0 1 {name=l161 lab=vssa}
+T {estimated wire load: shared diffusion in the stack, 1 fF floor} 330 1740 0 0 0.2 0.2 {}
+C {capa.sym} 600 1750 0 0 {name=Cw8 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 600 1720 0 1 {name=l162 lab=q_s2}
+C {lab_pin.sym} 600 1780 0 1 {name=l163 lab=vssa}
+T {estimated wire load: shared diffusion in the stack, 1 fF floor} 630 1740 0 0 0.2 0.2 {}
+C {capa.sym} 900 1750 0 0 {name=Cw9 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 900 1720 0 1 {name=l164 lab=qb_s}
+C {lab_pin.sym} 900 1780 0 1 {name=l165 lab=vssa}
+T {estimated wire load: shared diffusion in the stack, 1 fF floor} 930 1740 0 0 0.2 0.2 {}
+C {capa.sym} 1200 1750 0 0 {name=Cw10 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1200 1720 0 1 {name=l166 lab=rstb_s}
+C {lab_pin.sym} 1200 1780 0 1 {name=l167 lab=vssa}
+T {estimated wire load: shared diffusion in the stack, 1 fF floor} 1230 1740 0 0 0.2 0.2 {}
+C {capa.sym} 1500 1750 0 0 {name=Cw11 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1500 1720 0 1 {name=l168 lab=hold_s}
+C {lab_pin.sym} 1500 1780 0 1 {name=l169 lab=vssa}
+T {estimated wire load: shared diffusion in the stack, 1 fF floor} 1530 1740 0 0 0.2 0.2 {}
+C {capa.sym} 0 2000 0 0 {name=Cw12 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 1970 0 1 {name=l170 lab=hold}
+C {lab_pin.sym} 0 2030 0 1 {name=l171 lab=vssa}
+T {estimated wire load: 20 um to the latch and reset driver} 30 1990 0 0 0.2 0.2 {}
+C {capa.sym} 300 2000 0 0 {name=Cw13 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 300 1970 0 1 {name=l172 lab=pdb}
+C {lab_pin.sym} 300 2030 0 1 {name=l173 lab=vssa}
+T {estimated wire load} 330 1990 0 0 0.2 0.2 {}
+C {capa.sym} 600 2000 0 0 {name=Cw14 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 600 1970 0 1 {name=l174 lab=rstb}
+C {lab_pin.sym} 600 2030 0 1 {name=l175 lab=vssa}
+T {estimated wire load} 630 1990 0 0 0.2 0.2 {}
+C {capa.sym} 900 2000 0 0 {name=Cw15 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 900 1970 0 1 {name=l176 lab=rstn}
+C {lab_pin.sym} 900 2030 0 1 {name=l177 lab=vssa}
+T {estimated wire load: 20 um to the dummy gate} 930 1990 0 0 0.2 0.2 {}
+C {capa.sym} 1200 2000 0 0 {name=Cw16 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1200 1970 0 1 {name=l178 lab=qn}
+C {lab_pin.sym} 1200 2030 0 1 {name=l179 lab=vssa}
+T {estimated wire load} 1230 1990 0 0 0.2 0.2 {}
+C {capa.sym} 1500 2000 0 0 {name=Cw17 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1500 1970 0 1 {name=l180 lab=fout}
+C {lab_pin.sym} 1500 2030 0 1 {name=l181 lab=vssa}
+T {estimated wire load: 30 um to the cell edge} 1530 1990 0 0 0.2 0.2 {}
+C {capa.sym} 0 2250 0 0 {name=Cw18 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 2220 0 1 {name=l182 lab=dn}
+C {lab_pin.sym} 0 2280 0 1 {name=l183 lab=vssa}
+T {estimated wire load} 30 2240 0 0 0.2 0.2 {}

@@ -40,6 +40,18 @@ vmin0_a we m0a 0
 vmin0_b m0b 0 0
 xmin0 m0a m0b voff von vdda vssa tgate_min
 
+* hold switch opening and closing, both sides held at 1.35 V
+ven_open gopen 0 pwl(0 {vdd} 10n {vdd} 12n 0)
+venb_open gopenb 0 pwl(0 0 10n 0 12n {vdd})
+vopen_a we opa 0
+vopen_b opb 0 1.35
+xhold_open opa opb gopen gopenb vdda vssa tgate_hold
+ven_close gclose 0 pwl(0 0 10n 0 12n {vdd})
+venb_close gcloseb 0 pwl(0 {vdd} 10n {vdd} 12n 0)
+vclose_a we cla 0
+vclose_b clb 0 1.35
+xhold_close cla clb gclose gcloseb vdda vssa tgate_hold
+
 .control
 set num_threads=1
 op
@@ -62,5 +74,23 @@ foreach cell force hold min
   echo "leak_{$cell}_0v_near_pa = $&la0"
   echo "leak_{$cell}_0v_far_pa = $&lb0"
 end
+
+* injected charge and gate charge of the hold switch
+* Each figure integrates over the whole run: the gates hold still until 10 ns
+* and have settled well before 100 ns.
+tran 0.1n 100n
+let vsupply = vecmax(v(vdda))
+let q = integ(i(vopen_b))
+let qinj_far = q[length(q) - 1] * 1e15
+let q = integ(i(vopen_a))
+let qinj_near = -q[length(q) - 1] * 1e15
+let q = integ(i(ven_close))
+let c_en = -q[length(q) - 1] / vsupply * 1e15
+let q = integ(i(venb_close))
+let c_enb = q[length(q) - 1] / vsupply * 1e15
+echo "qinj_hold_far_fc = $&qinj_far"
+echo "qinj_hold_near_fc = $&qinj_near"
+echo "cgate_hold_en_ff = $&c_en"
+echo "cgate_hold_enb_ff = $&c_enb"
 .endc
 .end

@@ -4,9 +4,14 @@ logic-supply detector trip points and current
 vdda vdda 0 pwl(0 0 20u {vdd})
 vdet vdet 0 pwl(0 0 20u {vdd})
 vssa vssa 0 0
-vsup vddd 0 pwl(0 0 100u 0 1.1m 1.2 1.5m 1.2 2.5m 0 2.8m 0)
+vsup vddd 0 pwl(0 0 100u 0 1.1m {vddd} 1.5m {vddd} 2.5m 0 6m 0)
 
 xok vddd ok vdet vssa vddd_ok
+
+* a second detector on steady supplies, for the operating point alone
+vstatic_a static_a 0 {vdd}
+vstatic_d static_d 0 {vddd}
+xstatic static_d static_ok static_a vssa vddd_ok
 
 * load: the en pins of ten up shifters
 xl0 vssa o0 ob0 ok vddd vdda vssa ls_up
@@ -22,8 +27,17 @@ xl9 vssa o9 ob9 ok vddd vdda vssa ls_up
 
 .control
 set num_threads=1
+
+* operating point of the steady detector
+op
+let op_ok_v = v(static_ok)
+let op_current_na = -i(vstatic_a) * 1e9
+echo "op_ok_v = $&op_ok_v"
+echo "op_current_na = $&op_current_na"
+destroy all
+
 save v(ok) v(vddd) v(vdet) i(vdet) v(o0) v(ob0)
-tran 100n 2.8m 0 1u
+tran 100n 6m 0 1u
 let half = v(vdet)[length(time) - 1] / 2
 
 meas tran t_up when v(ok)=$&half rise=1
@@ -35,7 +49,7 @@ meas tran trip_down find v(vddd) at=$&t_down
 meas tran i_off avg i(vdet) from=60u to=95u
 meas tran i_on avg i(vdet) from=1.3m to=1.5m
 meas tran ok_off_max max v(ok) from=25u to=100u
-meas tran ok_end_max max v(ok) from=2.6m to=2.8m
+meas tran ok_end_max max v(ok) from=5.8m to=6m
 meas tran out_max max v(o0) from=25u to=100u
 let current_vddd_off_na = -i_off * 1e9
 let current_vddd_on_na = -i_on * 1e9

@@ -1,18 +1,73 @@
-Converter transient stalls at the low currents
-==============================================
+Converter transient stalls at the comparator trip
+=================================================
 
-The converter bench stops with "timestep too small" at the comparator trip
-in some runs at 55 nA and 5.5 nA. The failing point is always the start of a
-regenerative edge (comparator snap, SR latch or reset driver) that is driven
-slowly by the ramp, and the node named by ngspice moves between the bias
-line, the latch stack nodes and the bench's bias mirror. Backward Euler,
-smaller steps, other tolerances or a shunt on every node only move the
-failure to another period or corner, so the cause looks numerical rather
-than a property of the circuit.
+The converter bench stops with "timestep too small" at a comparator trip in
+some runs. Which runs fail depends on the corner, the input current, the
+step cap and small changes of node capacitance, so the failure moves rather
+than goes away. The node that ngspice names is the first node of the
+netlist, usually a bias node of the bench, and is not the culprit. With the
+debug output on, every node of the failing solution is NaN.
 
-What we tried: an ideal 1 uA sink on ib (fails at tt), a bench NMOS mirror
-for the bias cell (passes at tt, fails at ss and ff), the same with gmin of
-1e-11 (fails at tt, passes at ss and ff), a maximum step of 200 and 100 ns,
-and three forms of comparator snap. The bench keeps the NMOS mirror and a
-100 ns step cap. The channel benches will meet the same stall when they run
-at 5.5 nA, so this stays open.
+Cause
+-----
+
+The run dies in three steps. First, the step control lets a long step run
+into the trip. With gear order 2 and reltol of 1e-3, the truncation-error
+estimate allows a step of roughly half the time in which a node visibly
+bends, and it can only see a bend after it has begun. On the cint ramp the
+comparator output o2 sits at the rail and then leaves it within one or two
+steps, and every stage behind it (output inverter, SR latch, reset driver,
+reset switch) switches faster than the one before. With a 100 ns cap at
+550 nA the steps stay at 86 to 100 ns right up to the trip.
+
+Second, the Newton solve of that long step fails, because the whole chain
+and the cint discharge have to switch inside it. Ngspice then cuts the
+step by eight and starts the next solve from the last, failed iterate
+rather than from the last accepted point. The PSP devices have no voltage
+limiting, so from a far-off iterate a solve either goes NaN, which no
+smaller step clears, or converges to an arbitrary solution. In one tt run
+at 550 nA the retried 1.4 ns step converged with q and qb both near 1.6 V,
+the latch's metastable point, while the comparator output was still low.
+The latch and reset driver nodes carry a few femtofarads, so over a step of
+a nanosecond their capacitance hardly ties the solution to the previous
+point.
+
+Third, a step accepted right after a long one hides a sharp event from the
+truncation-error check, because the divided differences are taken over the
+long step as well. Runs that do not stall can therefore still report
+wrong edges. With a 100 ns cap the old comparator read 46 ns of dead time
+at tt where a 10 ns cap gives 114 ns.
+
+What we changed
+---------------
+
+The comparator's first stage has diode loads with a cross pair 0.9 times
+their size in place of the weak-inversion snap loop. It has no hysteresis
+and no fold, so its output is a single-valued function of the input and
+leaves the rail gradually. Every internal node of the converter and
+comparator carries an estimated wire load of at least 1 fF. The bench takes
+ib from a copy of the bias cell's cascoded comparator branch and runs one
+input current per run.
+
+This cut the dead time at 550 nA to 45 ns at tt, 53 ns at ss and 45 ns at
+ff with a 1 ns step cap. It did not remove the stall.
+
+Open points
+-----------
+
+With the bench's 10 ns step cap the fast corner at 550 nA still stalls. With
+a 100 ns cap, tt at 550 nA and ff at 55 nA stall, and the runs that pass
+read the dead time at 550 nA as -16 ns (ss) and -0.5 ns (ff), so their
+edges are wrong.
+Adding 30 fF to o2 and 10 fF to the comparator output and the latch
+nodes only moved the failures between corners.
+
+A charge tolerance of 0.1 fC in place of the default 10 fC lets the
+femtofarad nodes count in the truncation-error check. With it and a 100 ns
+cap, eight of the nine runs pass, but ff stalls at 55 nA, and the dead
+time at tt reads 36 ns against 46 ns with a 1 ns cap. It is not a fix on its
+own.
+
+The mend still to be made is a regenerative path whose first edge is set by
+a capacitance large enough for the step control to follow, ahead of a latch
+that a retried solve cannot leave in a wrong state.
