@@ -24,10 +24,16 @@ build/cells/ifc.spice: cells/comparator.sch
 schematics:
 	for list in cells/*.tcl; do tclsh scripts/schematic.tcl $$list || exit 1; done
 
-# sequencer for the d_cosim benches
-build/rtl/sequencer.vvp: rtl/sequencer.sv
+# Sequencer for the d_cosim benches, on a 1 us time grid. When ngspice rejects an
+# analog step after Icarus has advanced, the shim reports a time reversal as soon as
+# the step back exceeds one Verilog tick; the benches cap their step at 1 us, and the
+# sequencer acts only on clk edges, which the benches place on that grid.
+build/rtl/sequencer.vvp: rtl/sequencer.sv build/rtl/timescale.f
+	iverilog -g2012 -c build/rtl/timescale.f -o $@ $<
+
+build/rtl/timescale.f:
 	@mkdir -p build/rtl
-	iverilog -g2012 -o $@ $<
+	echo '+timescale+1us/1us' > $@
 
 channel: netlist
 	signoff sim $(CONFIG) channel --corner tt

@@ -7,7 +7,7 @@
 .subckt sequencer_cosim clk rst_n pd_req chan1 chan0 scan
 + gate3 gate2 gate1 gate0 settle7 settle6 settle5 settle4 settle3 settle2 settle1 settle0
 + unit1 unit0 fout
-+ sel1 sel2 sel3 hold1 hold2 hold3 park on run sink vssa start=1 handover=30u
++ sel1 sel2 sel3 hold1 hold2 hold3 park on run sink vssa start=1 handover=30u run_until=1
 
 aadc [rst_n pd_req chan1 chan0 scan gate3 gate2 gate1 gate0
 + settle7 settle6 settle5 settle4 settle3 settle2 settle1 settle0 unit1 unit0 fout]
@@ -35,6 +35,10 @@ adac [d_sel1 d_sel2 d_sel3 d_hold1 d_hold2 d_hold3 d_park d_on d_run d_sink]
 * "handover", when the sequencer has woken the channel into the same switch state, and
 * the sequencer's own outputs take over in 1 ns.
 vstatic static vssa pwl(0 1 {handover} 1 {handover + 1n} 0)
+
+* A bench that has what it needs from the converter can hold it in reset from
+* "run_until" on, to save simulating its edges.
+vrunning running vssa pwl(0 1 {run_until} 1 {run_until + 1n} 0)
 bsel1 m_sel1 vssa v = v(o_sel1) + ({vddd * (start == 1)} - v(o_sel1)) * v(static)
 bsel2 m_sel2 vssa v = v(o_sel2) + ({vddd * (start == 2)} - v(o_sel2)) * v(static)
 bsel3 m_sel3 vssa v = v(o_sel3) + ({vddd * (start == 3)} - v(o_sel3)) * v(static)
@@ -43,7 +47,7 @@ bhold2 m_hold2 vssa v = v(o_hold2) + ({vddd * (1 - (start == 2))} - v(o_hold2)) 
 bhold3 m_hold3 vssa v = v(o_hold3) + ({vddd * (1 - (start == 3))} - v(o_hold3)) * v(static)
 bpark m_park vssa v = v(o_park) * (1 - v(static))
 bon m_on vssa v = v(o_on) + ({vddd} - v(o_on)) * v(static)
-brun m_run vssa v = v(o_run) * (1 - v(static))
+brun m_run vssa v = v(o_run) * (1 - v(static)) * v(running)
 bsink m_sink vssa v = v(o_sink) * (1 - v(static))
 
 rsel1 m_sel1 sel1 50

@@ -29,11 +29,14 @@ rpd pd_s pd_req 50
 vlow low 0 0
 vhigh high 0 {vddd}
 
-* the operating point reads WE1 with the converter in reset; the sequencer takes over
-* at 30 us, once it has woken the channel into the same state
+* The operating point reads WE1 with the converter in reset, and the sequencer takes
+* over at 30 us, once it has woken the channel into the same state. The converter is
+* stopped 400 us after wake, once it has counted, since it takes no part in the bias
+* recovery that the rest of the run watches.
 xseq clk rst_n pd_req low low low
 + low low high high low low low low low low high low low low fout
 + sel1 sel2 sel3 hold1 hold2 hold3 park on run sink 0 sequencer_cosim start=1 handover=30u
++ run_until=10.705m
 
 .tran 20n 12.4m 0 1u
 
@@ -45,7 +48,7 @@ run
 
 let wake_at = 10.305e-3
 meas tran count_at when v(fout)=0.6 rise=1 td=10.305m
-meas tran active avg i(vdda) from=150u to=290u
+meas tran active avg i(vdda) from=170u to=290u
 meas tran down avg i(vdda) from=9.3m to=10.3m
 let active_a = -active
 let pd_a = -down

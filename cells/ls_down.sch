@@ -24,3 +24,7 @@ T {hv inverter on vddd: wide PMOS for 1.08 V gate drive} 350 -20 0 0 0.2 0.2 {}
 C {sg13g2_stdcells/sg13g2_inv_1.sym} 600 0 0 0 {name=x1 VDD=vddd VSS=vssa prefix=sg13g2_}
 C {lab_pin.sym} 560 0 0 0 {name=l9 lab=mid}
 C {lab_pin.sym} 640 0 0 1 {name=l10 lab=out}
+C {capa.sym} 900 0 0 0 {name=Cw1 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 900 -30 0 1 {name=l11 lab=mid}
+C {lab_pin.sym} 900 30 0 1 {name=l12 lab=vssa}
+T {estimated wire load} 930 -10 0 0 0.2 0.2 {}

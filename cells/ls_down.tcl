@@ -11,3 +11,6 @@ nmos MN -w 1u -l 0.45u -d mid -g in -s vssa -b vssa -why "hv inverter on vddd: w
 
 # output
 stdcell x1 sg13g2_inv_1 -A mid -Y out -VDD vddd -VSS vssa
+
+# wiring
+wireload Cw1 -c 1f -net mid -why "estimated wire load"

@@ -94,3 +94,35 @@ C {lab_pin.sym} 620 470 0 1 {name=l55 lab=outb_s}
 C {lab_pin.sym} 580 500 0 0 {name=l56 lab=en}
 C {lab_pin.sym} 620 530 0 1 {name=l57 lab=vssa}
 C {lab_pin.sym} 620 500 0 1 {name=l58 lab=vssa}
+C {capa.sym} 900 500 0 0 {name=Cw1 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 900 470 0 1 {name=l59 lab=x}
+C {lab_pin.sym} 900 530 0 1 {name=l60 lab=vssa}
+T {estimated wire load: latch nodes, 20 um} 930 490 0 0 0.2 0.2 {}
+C {capa.sym} 1200 500 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1200 470 0 1 {name=l61 lab=y}
+C {lab_pin.sym} 1200 530 0 1 {name=l62 lab=vssa}
+T {estimated wire load: latch nodes, 20 um} 1230 490 0 0 0.2 0.2 {}
+C {capa.sym} 1500 500 0 0 {name=Cw3 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1500 470 0 1 {name=l63 lab=inb}
+C {lab_pin.sym} 1500 530 0 1 {name=l64 lab=vssa}
+T {estimated wire load} 1530 490 0 0 0.2 0.2 {}
+C {capa.sym} 0 750 0 0 {name=Cw4 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 0 720 0 1 {name=l65 lab=enb}
+C {lab_pin.sym} 0 780 0 1 {name=l66 lab=vssa}
+T {estimated wire load: 20 um to both output gates} 30 740 0 0 0.2 0.2 {}
+C {capa.sym} 300 750 0 0 {name=Cw5 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 300 720 0 1 {name=l67 lab=out_s}
+C {lab_pin.sym} 300 780 0 1 {name=l68 lab=vssa}
+T {estimated wire load: shared diffusion in the stack, 1 fF floor} 330 740 0 0 0.2 0.2 {}
+C {capa.sym} 600 750 0 0 {name=Cw6 m=1 value=1f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 600 720 0 1 {name=l69 lab=outb_s}
+C {lab_pin.sym} 600 780 0 1 {name=l70 lab=vssa}
+T {estimated wire load: shared diffusion in the stack, 1 fF floor} 630 740 0 0 0.2 0.2 {}
+C {capa.sym} 900 750 0 0 {name=Cw7 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 900 720 0 1 {name=l71 lab=out}
+C {lab_pin.sym} 900 780 0 1 {name=l72 lab=vssa}
+T {estimated wire load: 30 um to the cell edge} 930 740 0 0 0.2 0.2 {}
+C {capa.sym} 1200 750 0 0 {name=Cw8 m=1 value=3f footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 1200 720 0 1 {name=l73 lab=outb}
+C {lab_pin.sym} 1200 780 0 1 {name=l74 lab=vssa}
+T {estimated wire load: 30 um to the cell edge} 1230 740 0 0 0.2 0.2 {}

@@ -32,3 +32,13 @@ pmos MP6 -w 2u -l 0.4u -d outb -g y -s vdda -b vdda -why "outb = y low or en low
 pmos MP7 -w 2u -l 0.4u -d outb -g en -s vdda -b vdda
 nmos MN6 -w 2u -l 0.45u -d outb -g y -s outb_s -b vssa
 nmos MN7 -w 2u -l 0.45u -d outb_s -g en -s vssa -b vssa
+
+# wiring
+wireload Cw1 -c 2f -net x -why "estimated wire load: latch nodes, 20 um"
+wireload Cw2 -c 2f -net y -why "estimated wire load: latch nodes, 20 um"
+wireload Cw3 -c 1f -net inb -why "estimated wire load"
+wireload Cw4 -c 2f -net enb -why "estimated wire load: 20 um to both output gates"
+wireload Cw5 -c 1f -net out_s -why "estimated wire load: shared diffusion in the stack, 1 fF floor"
+wireload Cw6 -c 1f -net outb_s -why "estimated wire load: shared diffusion in the stack, 1 fF floor"
+wireload Cw7 -c 3f -net out -why "estimated wire load: 30 um to the cell edge"
+wireload Cw8 -c 3f -net outb -why "estimated wire load: 30 um to the cell edge"

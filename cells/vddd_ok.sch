@@ -67,18 +67,18 @@ C {lab_pin.sym} 1180 250 0 0 {name=l40 lab=g1}
 C {lab_pin.sym} 1220 280 0 1 {name=l41 lab=sense}
 C {lab_pin.sym} 1220 250 0 1 {name=l42 lab=vdda}
 T {pull-up: 0.3 of the reference, sets the falling trip} 1250 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 250 0 0 {name=MN l=1u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 250 0 0 {name=MN l=1u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1520 220 0 1 {name=l43 lab=sense}
 C {lab_pin.sym} 1480 250 0 0 {name=l44 lab=vddd}
 C {lab_pin.sym} 1520 280 0 1 {name=l45 lab=vssa}
 C {lab_pin.sym} 1520 250 0 1 {name=l46 lab=vssa}
-T {sense: W/L 1 against the keeper sets the rising trip} 1550 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=MK l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {sense: 3.3 times the keeper sets the rising trip, and beats keeper and pull-up at 1.08 V} 1550 230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=MK l=10u w=0.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 470 0 1 {name=l47 lab=vdda}
 C {lab_pin.sym} -20 500 0 0 {name=l48 lab=okp}
 C {lab_pin.sym} 20 530 0 1 {name=l49 lab=sense}
 C {lab_pin.sym} 20 500 0 1 {name=l50 lab=vdda}
-T {keeper: 3 uA while ok is low, none once ok is high} 50 480 0 0 0.2 0.2 {}
+T {keeper: up to 9 uA while vddd rises, none once ok is high} 50 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=CS model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 300 470 0 1 {name=l51 lab=vdda}
 C {lab_pin.sym} 300 530 0 1 {name=l52 lab=sense}

@@ -21,8 +21,8 @@ cmim CR -w 10u -l 10u -top vdda -bottom g1 -why "holds g1: a nanoamp node with n
 pmos MU -w 0.3u -l 10u -d sense -g g1 -s vdda -b vdda -why "pull-up: 0.3 of the reference, sets the falling trip"
 
 # sense
-nmos MN -w 1u -l 1u -d sense -g vddd -s vssa -b vssa -why "sense: W/L 1 against the keeper sets the rising trip"
-pmos MK -w 0.3u -l 10u -d sense -g okp -s vdda -b vdda -why "keeper: 3 uA while ok is low, none once ok is high"
+nmos MN -w 3u -l 1u -d sense -g vddd -s vssa -b vssa -why "sense: 3.3 times the keeper sets the rising trip, and beats keeper and pull-up at 1.08 V"
+pmos MK -w 0.9u -l 10u -d sense -g okp -s vdda -b vdda -why "keeper: up to 9 uA while vddd rises, none once ok is high"
 cmim CS -w 3u -l 3u -top vdda -bottom sense -why "14 fF: sense follows vdda up while vddd is absent, then the keeper holds it"
 
 # inverters

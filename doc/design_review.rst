@@ -70,9 +70,9 @@ built yet names the bench that will cover it and stands in ``signoff/pending``.
      - At wake the selected electrode recharges at 24 uA, so the converter runs near 3 MHz
        and a toggle synchroniser on a 1 MHz clock misses edges for about 0.5 ms.
      - serious
-     - valid stays low for the programmed settle time after wake, the converter count is a
-       3-bit Gray code with overrange, and count_start_us is the first period that
-       reaches the counter.
+     - The converter is held in reset and valid stays low for the programmed settle time
+       after wake and after every channel change, the converter count is a 3-bit Gray code
+       with overrange, and count_start_us is the first period that reaches the counter.
      - wake_count row; sequencer bench (not built yet)
    * - 8
      - cycles[23:0] overflows at 110 MOhm for gate_log2 of 14 or more at 1 MHz.
@@ -126,3 +126,82 @@ built yet names the bench that will cover it and stands in ``signoff/pending``.
 Figures that were recomputed and held: noise 30 pA, bias error 3.9 mV, linearity 0.43 % of
 reading with a 1/f^2-weighted fit (8 % unweighted), active current about 49 uA, and a 6.9 pF
 integrating capacitor within one MIM's 5,625 um2.
+
+Review of the first channel
+---------------------------
+
+The first channel built from the plan was then read as a whole: the device lists with
+their reasons, the channel top, every bench, the sequencer, the failure notes and the
+pending list, with a few short runs on the operating point, the converter and the hold
+switch and one clean-clone CI run. The rows below continue the numbering.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 9 28 25
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - The channel's operating point fails at every corner because of the supply detector,
+       so every bench first settled a 3 ms transient, about six minutes a bias sample, and
+       that settle itself stalled in some samples and corners.
+     - serious
+     - The detector is rebuilt so that gmin stepping cannot drop the shifters into their
+       safe state, and a plain ``op`` converges for the cell and the channel at every
+       corner. Bias, noise, loops and ota_margin are plain decks again.
+     - ``vddd_ok`` block bench (own rows ``vddd_ok_current``, ``vddd_ok_rising``,
+       ``vddd_ok_idle`` at three corners); bias row with every sample giving a value
+   * - 15
+     - Stalled runs were retried at other tolerances and integration methods, so samples
+       of one row were simulated differently, and the converter stall stayed unexplained.
+     - serious
+     - One fixed set of options for every bench. The stall came from the comparator's
+       weak-inversion snap and from femtofarad nodes that the step control ignored. The
+       comparator has a bounded first stage, every converter node carries a wire load,
+       and the project's options set the charge tolerance to 0.1 fC and trtol to 1.
+     - converter block bench (own rows ``converter_runs`` at 5.5, 55 and 550 nA and
+       ``converter_dead_time``, three corners); linearity row with its 5.5 nA point
+   * - 16
+     - CI took 103.5 minutes, and the wake and channel benches timed out at every corner.
+     - serious
+     - Benches start from their own operating point, cap the step at 1 us instead of the
+       20 ns that a bare print step implies, and clock the sequencer from a digital source.
+     - CI wall time and the bench cost table in ``doc/bench_cost.rst``
+   * - 17
+     - After a channel change the arriving electrode steps by the regulators' offset
+       difference, up to 3.4 mV at 3 sigma, and the nominal-sample channel bench cannot
+       show the resulting settle time.
+     - serious
+     - The settle time is derived from the 3 sigma step, and channel-change runs with
+       mismatch samples at 100 MOhm give it in both directions.
+     - channel_change bench of our own (not built yet)
+   * - 18
+     - After 10 ms of power-down a held pad recovers through the hold switch, and at the
+       147 Ohm first measured it settles in about 296 us against the 300 us limit, while
+       the wake bench took its settled value only 0.69 ms after wake.
+     - serious
+     - The hold switch is 85.5 Ohm at ss, 0 C, 3.0 V (about 160 us to 1 mV), and the wake
+       bench takes its settled value 2.1 ms after wake, at the worst of the three pads.
+     - wake_bias row at every corner
+   * - 19
+     - In scan mode valid never rises, overrange is cleared only by reset, and a saturated
+       count is reported as valid.
+     - serious (logic)
+     - valid held with result_chan in scan mode, overrange per reading, saturation raises
+       overrange.
+     - sequencer bench (not built yet)
+   * - 20
+     - The planned bias fault, the sense bus tied to the force bus, moves the bias by only
+       about 1 mV.
+     - moderate
+     - The planted fault takes the hold regulator's reference from vref instead of vwe.
+     - fault on the bias row (not built yet)
+   * - 21
+     - Every cell's schematic is typed out by a writer as a grid of devices with net labels,
+       which does not read as a schematic.
+     - moderate (style)
+     - Cells drawn as schematics in signal-flow order, and the writer retired.
+     - not done yet, listed in ``signoff/pending``

@@ -4,11 +4,10 @@
 // analog channel, and measures the converter by reciprocal counting: it counts clk
 // cycles over 2^gate_log2 converter periods. Channel changes are break-before-make at
 // each electrode with one clk cycle between steps, and every change or wake is followed
-// by the programmed settle time with valid low and the readout sink enabled. The settle
+// by the programmed settle time with valid low, the readout sink enabled and the
+// converter held in reset, so it never has to follow the recharge current. The settle
 // time is settle units of 64 x 16^settle_unit clk cycles, so that it also covers a first
 // power-up with empty double layers at 10 MHz.
-
-`timescale 1ns/1ps
 
 module sequencer (
     input  logic        clk,
@@ -159,7 +158,6 @@ module sequencer (
 
                 WAKE_PARK: begin
                     park  <= 1'b0;
-                    run   <= 1'b1;
                     sink  <= 1'b1;
                     timer <= '0;
                     state <= SETTLE;
@@ -168,6 +166,7 @@ module sequencer (
                 // break-before-make: open Hb, close Fb Sb, open Fa Sa, close Ha
                 CHANGE_HOLD: begin
                     hold[target] <= 1'b0;
+                    run          <= 1'b0;
                     state        <= CHANGE_SELECT;
                 end
 
@@ -195,6 +194,7 @@ module sequencer (
                         state  <= CHANGE_HOLD;
                     end else if ((timer >> (6 + 4 * settle_unit)) >= settle) begin
                         sink    <= 1'b0;
+                        run     <= 1'b1;
                         armed   <= 1'b0;
                         count   <= '0;
                         idle    <= '0;

@@ -40,7 +40,7 @@ set num_threads=1
 let period = 5.5e-12 / cur
 let tstop = 2e-6 + 2.3 * period
 save v(iin) v(fout) v(fout_d) v(xifc.rst) v(vdda) i(vdda) @n.xifc.xmrst.nsg13_hv_nmos[ids]
-tran 1n $&tstop 0 10n
+tran 1n $&tstop 0 1u
 let half = v(vdda)[1] / 2
 
 * second ramp, from the first trip to the second

@@ -6,18 +6,18 @@ in Newton's first iterations, gmin and source stepping failed, and ngspice fell
 back to a transient operating point that ended far from DC, with the pass gates
 at 0 V and the double layers still charging. Each block's own bench had converged.
 
-Removing single blocks showed no single culprit. The channel converged when the
-level shifters' enable came from an ideal source, and failed again when any one
-shifter took it from vddd_ok, or at ss with every shifter on the ideal enable. Two
-98 dB regulator loops, the converter latch, ten shifter latches and the detector's
-hysteresis give Newton too many railed states to fall into from an all-zero start.
-Nodesets on the obvious nodes did not help; a full nodeset taken from a converged
-run did.
+We first worked round it with a 3 ms settling transient whose final node voltages
+became nodesets for the bench's own analyses. That cost about six minutes a run,
+still failed in some mismatch samples and at some corners, and tempted us to retry
+stalled runs at other tolerances, so that samples of one row were simulated with
+different numerics. The runner and its retries are gone.
 
-We now find the operating point in two passes (scripts/settled_op.tcl). A 3 ms
-transient with the supplies switched on at t = 0, the double layers charged by
-.ic and the converter held in reset settles the channel. Its final node voltages
-become .nodeset lines for the bench's own analyses, which then converge at the
-first Newton attempt. A transient operating point in that second pass fails the
-bench. Benches that start from a power-down (channel, wake, power-up) skip the
-operating point with uic instead, which is what the circuit sees in use.
+The cause was the supply detector, which dropped every level shifter into its safe
+state while gmin stepping held its weak nodes low. The powered-down channel, with
+its electrodes floating, gives Newton nothing to hold on to. The note on the
+detector's operating point has the details. With the rebuilt detector a plain
+``op`` converges for the whole channel at tt, ss and ff in 3 to 5 s, and bias,
+noise, loops and ota_margin are plain decks again. The channel and wake benches
+start from the same operating point in their own deck, found with static levels
+for an active channel, and hand over to the sequencer once it has woken the
+channel into the same state.

@@ -52,22 +52,25 @@ input current per run.
 This cut the dead time at 550 nA to 45 ns at tt, 53 ns at ss and 45 ns at
 ff with a 1 ns step cap. It did not remove the stall.
 
-Open points
------------
+The step control
+----------------
 
-With the bench's 10 ns step cap the fast corner at 550 nA still stalls. With
-a 100 ns cap, tt at 550 nA and ff at 55 nA stall, and the runs that pass
+The circuit changes did not remove the stall on their own. With a 100 ns
+cap, tt at 550 nA and ff at 55 nA still stalled, and the runs that passed
 read the dead time at 550 nA as -16 ns (ss) and -0.5 ns (ff), so their
-edges are wrong.
-Adding 30 fF to o2 and 10 fF to the comparator output and the latch
-nodes only moved the failures between corners.
+edges were wrong. Adding 30 fF to o2 and 10 fF to the comparator output and
+the latch nodes only moved the failures between corners.
 
-A charge tolerance of 0.1 fC in place of the default 10 fC lets the
-femtofarad nodes count in the truncation-error check. With it and a 100 ns
-cap, eight of the nine runs pass, but ff stalls at 55 nA, and the dead
-time at tt reads 36 ns against 46 ns with a 1 ns cap. It is not a fix on its
-own.
-
-The mend still to be made is a regenerative path whose first edge is set by
-a capacitance large enough for the step control to follow, ahead of a latch
-that a retried solve cannot leave in a wrong state.
+The reason is that ngspice compares each capacitor's charge error with a
+tolerance of 10 fC, and a few femtofarads swinging 3.3 V hold about that
+much, so the logic nodes hardly enter the truncation-error check. We
+therefore set the charge tolerance to 0.1 fC and trtol to 1 (the value
+that XSPICE already forces in every bench that holds the sequencer) in the
+project's options, which every bench uses at every corner and sample.
+The converter bench then runs with a 1 us step cap, the cap of the channel
+benches, and reads 98.90, 89.96 and 109.73 kHz at 550 nA at tt, ss and ff,
+the same as a run capped at 1 ns. Its dead time is 46, 53 and 45 ns and its
+reset pulse 30, 37 and 26 ns. At 55 and 5.5 nA it runs at every corner with
+no stall, and each run takes 1 to 5 s (``signoff sim`` on the schematic).
+With the charge tolerance alone, tt at 550 nA still stepped over a whole
+period, so both settings are needed.
