@@ -28,7 +28,9 @@ acosim [clk d_rst_n d_pd_req d_chan1 d_chan0 d_scan d_gate3 d_gate2 d_gate1 d_ga
 
 adac [d_sel1 d_sel2 d_sel3 d_hold1 d_hold2 d_hold3 d_park d_on d_run d_sink]
 + [o_sel1 o_sel2 o_sel3 o_hold1 o_hold2 o_hold3 o_park o_on o_run o_sink] dac
-.model dac dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise=1n t_fall=1n)
+* 20 ns edges: the channel's own buffers square them up. With 1 ns edges ngspice
+* stopped at the wake after a long power-down at ss and ff.
+.model dac dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise=20n t_fall=20n)
 
 * The channel's operating point is found with the static levels of an active channel
 * reading electrode "start", converter in reset. Those levels drive the pins until

@@ -31,12 +31,12 @@ vhigh high 0 {vddd}
 
 * The operating point reads WE1 with the converter in reset, and the sequencer takes
 * over at 30 us, once it has woken the channel into the same state. The converter is
-* stopped 400 us after wake, once it has counted, since it takes no part in the bias
+* stopped 165 us after wake, once it has counted, since it takes no part in the bias
 * recovery that the rest of the run watches.
 xseq clk rst_n pd_req low low low
 + low low high high low low low low low low high low low low fout
 + sel1 sel2 sel3 hold1 hold2 hold3 park on run sink 0 sequencer_cosim start=1 handover=30u
-+ run_until=10.705m
++ run_until=10.47m
 
 .tran 20n 12.4m 0 1u
 
@@ -59,7 +59,8 @@ foreach pad 1 2 3
   meas tran final{$pad} avg bias{$pad} from=12.38m to=12.4m
   let error{$pad} = abs(v(we{$pad}) - v(re) - final{$pad})
   meas tran peak{$pad} max error{$pad} from=10.305m to=12.4m
-  if peak{$pad} > 1e-3
+  let peak = peak{$pad}
+  if peak > 1e-3
     meas tran settle{$pad} when error{$pad}=1e-3 cross=last
   else
     let settle{$pad} = wake_at

@@ -166,7 +166,6 @@ module sequencer (
                 // break-before-make: open Hb, close Fb Sb, open Fa Sa, close Ha
                 CHANGE_HOLD: begin
                     hold[target] <= 1'b0;
-                    run          <= 1'b0;
                     state        <= CHANGE_SELECT;
                 end
 
@@ -200,6 +199,10 @@ module sequencer (
                         idle    <= '0;
                         periods <= '0;
                         state   <= MEASURE;
+                    end else begin
+                        // Reset only once the switches have moved. A reset in the middle of
+                        // the switch sequence kicks the mirror while the loop is switched over.
+                        run <= 1'b0;
                     end
                 end
 

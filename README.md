@@ -54,7 +54,7 @@ The readout regulator (we_reg, a folded-cascode OTA) drives a PMOS pass device w
 source is the input of the cascoded mirror. It senses the selected electrode through its
 own sense switch, so the drop across the force switch adds no bias error. The hold
 regulator is the same cell with a longer pass device fed from vdda, and it holds the two
-electrodes that are not read through 200 Ohm switches. The control amplifier (ca) drives
+electrodes that are not read through 85 Ohm switches. The control amplifier (ca) drives
 the counter electrode so that the reference electrode sits at vref. The mirror output
 charges a 6.875 pF MIM capacitor from 0 V to vref, and each crossing resets it through a
 30 ns pulse, so the frequency is 181.8 Hz/nA less the dead time.
@@ -62,13 +62,14 @@ charges a 6.875 pF MIM capacitor from 0 V to vref, and each crossing resets it t
 A channel change is break-before-make at each electrode, one clk cycle a step: open the
 arriving electrode's hold switch, close its force and sense switches, open the leaving
 electrode's force and sense switches, close its hold switch. The counter is gated off
-throughout, and valid stays low for the programmed settle time. During settling the
-readout's class-B sink may pull an arriving electrode down; it is turned off before
-counting starts, because its current would bypass the mirror.
+throughout, the converter is held in reset and valid stays low for the programmed settle
+time. During settling the readout's class-B sink may pull an arriving electrode down; it
+is turned off before counting starts, because its current would bypass the mirror.
 
 Power-down opens every switch and the park switch first and removes bias one cycle later,
 so the double layers keep their charge. vddd_ok holds every level shifter in its safe state
-while the 1.2 V supply is absent.
+while the 1.2 V supply is absent. It rises near 0.8 V of vddd, falls near 0.35 V, and
+draws 2.8 nA from vdda at tt and 15.7 nA at ff.
 
 ## Pins
 
