@@ -121,7 +121,8 @@ built yet names the bench that will cover it and stands in ``signoff/pending``.
      - A configuration of kind analog for the drawn core runs the bias and noise benches
        with the extracted we_reg and mirror in the channel, at every corner, against the
        same limits.
-     - analog configuration of the drawn core (not built yet)
+     - ``signoff/maumuxstat_core.toml`` with the locked core row (the core is not drawn
+       yet, so the row stands in ``signoff/pending``)
 
 Figures that were recomputed and held: noise 30 pA, bias error 3.9 mV, linearity 0.43 % of
 reading with a 1/f^2-weighted fit (8 % unweighted), active current about 49 uA, and a 6.9 pF

@@ -12,6 +12,8 @@ give. The readout regulator's gain in the loop at ff is therefore well below
 its budget, and the readout settles slowly at low currents.
 
 The channel bench now programs 2.6 ms of settle time for WE2 and 8.2 ms for
-WE3, which brings every reading within 0.3 % of the steady value at ff. The
+WE3. At ff the three readings then lie within 0.35 % of the linearity bench's
+steady readings at the same currents, and within 0.28 % of their mean (CI run
+of commit e93c69e, schematic). The
 regulator's gain at ff and the settle time at 3 sigma of mismatch stay open
 with the channel-change runs listed in the pending list.

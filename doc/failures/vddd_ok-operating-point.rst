@@ -21,21 +21,24 @@ powered-down channel on its own does not converge either.
 
 We rebuilt the detector so that its state under large gmin is the final one.
 The first inverter is now a strong 1 x 0.4 um PMOS, so okp follows sense at
-once. The sense node has a single W/L = 1 pull-down from vddd and no separate
-strong and weak paths. The keeper (3 uA while ok is low) sets the rising trip
-near 0.8 V, and the nanoamp pull-up sets the falling trip. The reference is a
-chain of one 1 x 10 um diode and three diodes of two 0.3 x 10 um devices, with
-a two-device tail, and the pull-up is a single 0.3 x 10 um copy of its top
-diode. No stack is longer than two devices. A 100 um2 MIM on the reference
-gate gives that nanoamp node enough charge for the step control, and 14 fF
-from sense to vdda makes sense follow vdda up while vddd is absent, so ok stays
-low as vdda ramps and the keeper then holds it.
+once. The sense node has a single 3 x 1 um pull-down from vddd and no separate
+strong and weak paths, and it beats the keeper and the collapsed pull-up
+together at 1.08 V. A 1 x 1 um pull-down was enough at the nominal sample but
+lost one ss mismatch sample of the bias bench. The keeper (0.9 x 10 um, up to
+9 uA while vddd rises) keeps the 3.3 ratio of the first design and so the
+rising trip near 0.8 V, and the nanoamp pull-up sets the falling trip. The
+reference is a chain of one 1 x 10 um diode and three diodes of two 0.3 x 10 um
+devices, with a two-device tail, and the pull-up is a single 0.3 x 10 um copy of
+its top diode. No stack is longer than two devices. A 100 um2 MIM on the
+reference gate gives that nanoamp node enough charge for the step control, and
+14 fF from sense to vdda makes sense follow vdda up while vddd is absent, so ok
+stays low as vdda ramps and the keeper then holds it.
 
-A plain ``op`` now converges for the cell alone at vddd of 0 V and at the
-corner value, and for the whole channel at tt, ss and ff, in 3 to 5 s. The
-detector draws 2.8 nA (tt), 0.12 nA (ss) and 15.7 nA (ff) with vddd present.
-The rising trip is 0.79 V (tt), 0.83 V (ss) and 0.74 V (ff), and the falling
-trip 0.36 V (tt) and 0.34 V (ff). At ss the pull-up is only about 40 pA, so ok
-falls 150 us after vddd has reached 0 V rather than at a threshold. These
-figures come from the block bench (``signoff sim`` on the schematic, each
-corner).
+A plain ``op`` now converges for the cell alone and for the whole channel at tt,
+ss and ff and in all 90 mismatch samples of the bias bench. The detector draws
+2.8 nA (tt), 0.12 nA (ss) and 15.7 nA (ff) with vddd present, and ok rises at
+0.81 V (tt), 0.85 V (ss) and 0.75 V (ff) of vddd and falls at 0.33 V (tt) and
+0.31 V (ff). At ss the pull-up is only about 40 pA, so ok falls some time
+after vddd has reached 0 V rather than at a threshold, 220 us in the bench. These figures come from
+the block bench and the bias bench in the clean-clone CI run of commit e93c69e
+(schematic).

@@ -24,26 +24,39 @@ sg13g2_stdcell logic on 1.2 V, from 0 to 70 C.
 ## Results
 
 Every figure below is from the schematic (xschem netlists of the leaf cells, kit devices,
-estimated wire loads), simulated by `signoff sim signoff/maumuxstat.toml BENCH --corner C`
-at the nominal sample, except where a row says otherwise. The model, the sequencer's own
-bench, its flow and the layout are not built yet, and every row that is not met at every
-corner stands in `signoff/pending` with its reason.
+estimated wire loads), simulated by the clean-clone `.ci/run` of commit e93c69e, whose
+`signoff run` ended SIGNOFF OPEN. The bias row is the mean and 3 sigma of 30 fixed-seed
+mismatch samples at each corner; every other row is the nominal sample. The model, the
+sequencer's own bench, its flow and the layout are not built yet, and every row that is not
+met stands in `signoff/pending` with its reason.
 
 | Row (limit) | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Bias error, nominal sample (within 5 mV) | -0.12 mV | -0.09 mV | -0.31 mV | bias |
-| Noise, 0.01 to 1 Hz at 100 MOhm (50 pA) | 34.1 pA | not measured | 35.6 pA | noise |
-| Least phase margin, 12 loop cases (50 deg) | 65.0 deg | 65.5 deg | 64.1 deg | loops |
-| Regulator output margin at 110 MOhm (own row, 0 mV) | 283.5 mV | not measured | 165.3 mV | ota_margin |
-| Pad move at power-up without vddd (own row, 1 mV) | 0.11 mV | not measured | 0.096 mV | powerup |
-| Converter at 549.8, 274.9, 54.99 nA | 98.01, 49.07, 9.834 kHz | not measured | not measured | linearity |
-| Channel gain, WE1 and WE2 after 1 ms settle (sequencer acting) | 178.7, 177.9 Hz/nA | 163.2, 163.1 Hz/nA | not measured | channel (CI run, tt retry at reltol 1e-4, and ss) |
+| Bias error, 3 sigma of 30 samples (within 5 mV), not met | -6.55 to 6.57 mV | -6.42 to 6.56 mV | -6.97 to 6.25 mV | bias |
+| Linearity, 1/f^2-weighted line over 550, 275, 55, 5.5 nA (1 %) | 0.232 % | 0.226 % | 0.261 % | linearity |
+| Noise, 0.01 to 1 Hz at 100 MOhm (50 pA) | 34.1 pA | 33.4 pA | 35.6 pA | noise |
+| Least phase margin, 12 loop cases (50 deg) | 64.9 deg | 65.4 deg | 63.9 deg | loops |
+| Bias within 1 mV after 10 ms power-down (300 us) | 165 us | 169 us | 165 us | wake |
+| First converter edge after wake (300 us) | 149 us | 149 us | 149 us | wake |
+| Power-down supply current, ff only (100 nA) | | | 18.4 nA | wake |
+| Active supply current, tt only (80 uA) | 39.3 uA | | | wake |
+| Worst channel against 181.8 Hz/nA, tt only (5 %) | 2.28 % | | | channel |
+| Channels against their mean (1 %) | 0.25 % | 0.24 % | 0.28 % | channel |
+| Hold-bus excursion at a change (stretch, 5 mV) | 16.7 mV | 14.1 mV | 20.3 mV | channel |
+| Regulator output margin at 110 MOhm (own row, 0 mV) | 283.5 mV | 374.0 mV | 165.1 mV | ota_margin |
+| Pad move at power-up without vddd (own row, 1 mV) | 0.063 mV | 0.052 mV | 0.064 mV | powerup |
+| Converter alone at 550, 55, 5.5 nA | 98.90, 9.941, 0.9947 kHz | 89.96, 9.042, 0.9047 kHz | 109.73, 11.03, 1.103 kHz | converter |
+| Converter dead time at 550 nA (own row, 100 ns) | 46.0 ns | 53.5 ns | 44.5 ns | converter |
+| Supply detector current with vddd present (own row, 20 nA) | 2.78 nA | 0.12 nA | 15.7 nA | vddd_ok |
+| Supply detector rising trip (own row, 0.7 to 0.95 V) | 0.81 V | 0.85 V | 0.75 V | vddd_ok |
 
-The loops figures come from runs made before the loops bench's electrode cell was started
-nearer its equilibrium. The channel row comes from the clean-clone
-CI run of the commit before the channel bench was lengthened, where the third window (WE3) fell
-past the bench's end. The multiplexed channel's third reading, the wake bench and the
-5.5 nA point of the linearity bench are still open, as `signoff/pending` says.
+In the channel bench the sequencer (in Icarus, through d_cosim) reads WE1 at 1 MOhm from the
+operating point, then changes to WE2 at 2 MOhm and WE3 at 10 MOhm with settle times of 2.6 ms
+and 8.2 ms. The channel reads 97.68, 48.97 and 9.818 kHz at 549.8, 274.9 and 54.99 nA at
+tt. The long settle times come from the readout loop at ff, which the failure notes in
+doc/failures explain. The converter figures at 55 and 5.5 nA only show that it runs, since
+its trip point lies 0.6 to 1 mV below vref and a dead time read at those currents means
+nothing.
 
 Noise is an estimate from .noise at the operating point, with the converter held in reset,
 because ngspice has no periodic noise analysis and its devices are silent in transient.
@@ -68,7 +81,7 @@ is turned off before counting starts, because its current would bypass the mirro
 
 Power-down opens every switch and the park switch first and removes bias one cycle later,
 so the double layers keep their charge. vddd_ok holds every level shifter in its safe state
-while the 1.2 V supply is absent. It rises near 0.8 V of vddd, falls near 0.35 V, and
+while the 1.2 V supply is absent. It rises near 0.8 V of vddd, falls near 0.3 V, and
 draws 2.8 nA from vdda at tt and 15.7 nA at ff.
 
 ## Pins
@@ -88,14 +101,14 @@ draws 2.8 nA from vdda at tt and 15.7 nA at ff.
 
 | Folder | Contents |
 |---|---|
-| cells/ | xschem leaf cells and symbols, netlisted by make into build/cells |
+| cells/ | leaf cells: device lists (NAME.tcl), the xschem schematics and symbols typed out from them by scripts/schematic.tcl, netlisted by make into build/cells |
 | channel.spice | hand-written channel top |
 | rtl/ | sequencer (SystemVerilog) |
 | benches/ | ngspice benches, the electrode model, the sequencer's d_cosim wrapper; benches/cells holds block benches |
 | scripts/ | Tcl measurements (linearity fit, loop gain, bench figures) |
 | tests/ | tests of the scripts and their cases |
-| signoff/ | sign-off configuration, the locked limits, the pending list |
-| doc/ | design review and design-failure notes |
+| signoff/ | sign-off configurations of the channel (kind models) and of the drawn core (kind analog, not drawn yet), their locked limits, the pending list |
+| doc/ | design review, design-failure notes, bench cost |
 
 ## Build and test
 
@@ -106,9 +119,15 @@ project needs but does not contain.
 ```
 make            # netlists, then the whole channel at typical with the four test currents
 make channel    # the multiplexed channel with the sequencer acting, at typical
-make test       # the project's own tests, then signoff run on the whole configuration
+make test       # the project's own tests, then signoff run on every configuration
 ```
 
-`make test` ends with the sign-off verdict and prints `signoff/pending`, the rows and parts
+`make test` ends with the sign-off verdicts and prints `signoff/pending`, the rows and parts
 that are not met or not built yet. Only a last line of `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means that everything that failed stands on the pending list.
+
+Every bench runs with one set of ngspice options at every corner and sample (gear, reltol
+1e-3, a charge tolerance of 0.1 fC and trtol 1) and a maximum step of 1 us, and every
+analysis starts from a plain operating point. The benches that run the sequencer clock it
+from a digital source on a 1 us grid, and the sequencer is compiled with a 1 us time unit
+for them (build/rtl/timescale.f). doc/bench_cost.rst gives what each bench costs in CI.
