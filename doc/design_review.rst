@@ -186,7 +186,7 @@ switch and one clean-clone CI run. The rows below continue the numbering.
      - serious
      - The hold switch is 85.5 Ohm at ss, 0 C, 3.0 V (about 160 us to 1 mV), and the wake
        bench takes its settled value 2.1 ms after wake, at the worst of the three pads.
-     - wake_bias row at every corner
+     - wake_bias row and our own hold_switch row at every corner
    * - 19
      - In scan mode valid never rises, overrange is cleared only by reset, and a saturated
        count is reported as valid.

@@ -47,6 +47,8 @@ met stands in `signoff/pending` with its reason.
 | Pad move at power-up without vddd (own row, 1 mV) | 0.063 mV | 0.052 mV | 0.064 mV | powerup |
 | Converter alone at 550, 55, 5.5 nA | 98.90, 9.941, 0.9947 kHz | 89.96, 9.042, 0.9047 kHz | 109.73, 11.03, 1.103 kHz | converter |
 | Converter dead time at 550 nA (own row, 100 ns) | 46.0 ns | 53.5 ns | 44.5 ns | converter |
+| Hold switch at vwe (own row, 100 Ohm) | 58.5 Ohm | 85.5 Ohm | 50.4 Ohm | switches |
+| Force switch at vwe (own row, 2 kOhm) | 816 Ohm | 1053 Ohm | 743 Ohm | switches |
 | Supply detector current with vddd present (own row, 20 nA) | 2.78 nA | 0.12 nA | 15.7 nA | vddd_ok |
 | Supply detector rising trip (own row, 0.7 to 0.95 V) | 0.81 V | 0.85 V | 0.75 V | vddd_ok |
 
