@@ -1,7 +1,7 @@
 Bench cost
 ==========
 
-The clean-clone ``.ci/run`` of commit e93c69e took 716 s of wall time on 8 cores, with
+The clean-clone ``.ci/run`` of commit 0f0ef88 took 681 s of wall time on 8 cores, with
 the project's own tests and the two ``signoff run`` calls. The table gives each run's wall
 time in seconds, taken from the run folders of that CI run (the time between the deck
 being written and its log being closed). Eight runs shared the cores at most times, so a
@@ -30,39 +30,39 @@ run alone is faster. Each ngspice run uses one thread.
      - 60
    * - loops
      - 1
-     - 69
-     - 140
-     - 56
+     - 63
+     - 133
+     - 52
      - 60
    * - ota_margin
      - 1
      - 4
-     - 7
-     - 5
+     - 6
+     - 3
      - 60
    * - linearity (four currents)
      - 1
-     - 153
-     - 242
-     - 166
+     - 134
+     - 220
+     - 147
      - 600
    * - channel
      - 1
-     - 217
-     - 322
-     - 214
+     - 185
+     - 283
+     - 192
      - 900
    * - wake
      - 1
-     - 453
-     - 654
-     - 449
+     - 422
+     - 624
+     - 415
      - 900
    * - powerup
      - 1
-     - 125
-     - 124
+     - 114
      - 120
+     - 110
      - none set
    * - converter (three currents)
      - 3
@@ -72,9 +72,15 @@ run alone is faster. Each ngspice run uses one thread.
      - none set
    * - vddd_ok
      - 1
-     - 16
-     - 19
-     - 16
+     - 17
+     - 18
+     - 14
+     - none set
+   * - switches
+     - 1
+     - under 1
+     - under 1
+     - under 1
      - none set
 
 The loops bench is over its minute at tt and ss. It runs 24 AC sweeps from 0.1 Hz to

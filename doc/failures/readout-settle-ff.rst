@@ -14,6 +14,6 @@ its budget, and the readout settles slowly at low currents.
 The channel bench now programs 2.6 ms of settle time for WE2 and 8.2 ms for
 WE3. At ff the three readings then lie within 0.35 % of the linearity bench's
 steady readings at the same currents, and within 0.28 % of their mean (CI run
-of commit e93c69e, schematic). The
+of commit 0f0ef88, schematic). The
 regulator's gain at ff and the settle time at 3 sigma of mismatch stay open
 with the channel-change runs listed in the pending list.

@@ -40,5 +40,5 @@ ss and ff and in all 90 mismatch samples of the bias bench. The detector draws
 0.81 V (tt), 0.85 V (ss) and 0.75 V (ff) of vddd and falls at 0.33 V (tt) and
 0.31 V (ff). At ss the pull-up is only about 40 pA, so ok falls some time
 after vddd has reached 0 V rather than at a threshold, 220 us in the bench. These figures come from
-the block bench and the bias bench in the clean-clone CI run of commit e93c69e
+the block bench and the bias bench in the clean-clone CI run of commit 0f0ef88
 (schematic).

@@ -24,8 +24,8 @@ sg13g2_stdcell logic on 1.2 V, from 0 to 70 C.
 ## Results
 
 Every figure below is from the schematic (xschem netlists of the leaf cells, kit devices,
-estimated wire loads), simulated by the clean-clone `.ci/run` of commit e93c69e, whose
-`signoff run` ended SIGNOFF OPEN. The bias row is the mean and 3 sigma of 30 fixed-seed
+estimated wire loads), simulated by the clean-clone `.ci/run` of commit 0f0ef88, whose
+`signoff run` ended SIGNOFF OPEN for both configurations. The bias row is the mean and 3 sigma of 30 fixed-seed
 mismatch samples at each corner; every other row is the nominal sample. The model, the
 sequencer's own bench, its flow and the layout are not built yet, and every row that is not
 met stands in `signoff/pending` with its reason.
