@@ -6,7 +6,7 @@ NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CONFIG := signoff/maumuxstat.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist schematics channel test unit signoff
+.PHONY: all netlist schematics channel test unit signoff layout rules crossings channel-change
 all: netlist
 	signoff sim $(CONFIG) linearity --corner tt
 
@@ -18,8 +18,23 @@ build/cells/%.spice: cells/%.sch
 	cd cells && xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/cells $*.sch >/dev/null
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt $*"; rm -f $@; exit 1; }
 
-# xschem writes the comparator into the converter's netlist
+# xschem writes the comparator into the converter's netlist, and the readout's three
+# cells into the readout's
 build/cells/ifc.spice: cells/comparator.sch
+build/cells/readout.spice: cells/we_reg.sch cells/pass_read.sch cells/mirror.sch
+
+# the drawn readout core; Magic waits on stdin after a script error, and then no GDS is written
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/gds/readout.gds
+
+build/gds/readout.gds: layout/readout.tcl
+	@mkdir -p build/gds build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/readout.tcl </dev/null >build/layout/readout.log 2>&1
+	@test -s $@ || { tail -5 build/layout/readout.log; exit 1; }
+
+doc/readout_layout.png: build/gds/readout.gds layout/png.py
+	klayout -zz -r layout/png.py -rd gds=build/gds/readout.gds -rd png=$@
 
 # schematics are typed out from their device lists
 schematics:
@@ -42,10 +57,36 @@ channel: netlist
 unit:
 	tclsh tests/all.tcl
 
+# the project's own LU.b and wide-metal check on the drawn core
+PYTHON_EXE ?= python3
+rules: build/gds/readout.gds
+	$(PYTHON_EXE) layout/rules.py build/gds/readout.gds readout
+
 # every configuration, each to its own verdict
-signoff: netlist
+signoff: netlist layout
 	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-test: unit signoff
+test: unit rules signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# Block benches at the crossings of the supply, temperature and process ranges, outside
+# CI. The results are recorded in doc/crossings.rst.
+CROSSINGS := ss_0c_3v0,ff_70c_3v0,ff_0c_3v6,ss_bcs,ff_wcs
+CROSSING_BENCHES := bias_dc ca_dc we_reg_ol mirror_dc switches comparator_tran converter ls_up_tran ls_down_tran vddd_ok
+
+crossings: netlist
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 --out build/crossings; \
+	status=$$?; git describe --always --dirty > build/crossings/commit; exit $$status
+
+# Channel change over mismatch, outside CI. The bias bench's samples at tt give each
+# sample's step (readout less hold offset), and the largest step up and the largest step
+# down are run at three currents and three corners.
+channel-change: netlist layout
+	signoff sim $(CONFIG) bias --corner tt --samples 600 -j 4 --out build/channel_change/bias
+	seeds=$$(tclsh scripts/change_seeds.tcl build/channel_change/bias/spec/bias) || exit 1; \
+	for seed in $$seeds; do \
+	    signoff sim $(CONFIG) channel_change --corner tt,ss,ff --seed $$seed \
+	        --at rw=100meg,10meg,2meg -j 4 --out build/channel_change/seed_$$seed || exit 1; \
+	done; \
+	git describe --always --dirty > build/channel_change/commit

@@ -35,10 +35,8 @@ xlsink sink_b sink_h sink_hb ok vddd vdda vssa ls_up
 xbias ibias pd_h ib_ca ib_rd ib_hd ib_cmp vdda vssa bias
 xca vref re ce ib_ca pd_h vdda vssa ca
 
-* readout: mirror, pass, regulator
-xmirror mir_in cint pd_h vdda vssa mirror
-xpassrd gate_rd mir_in fbus pass_read
-xregrd vwe rsense gate_rd fbus sink_h ib_rd pd_h vdda vssa we_reg
+* readout core: regulator, pass and mirror, drawn as one cell
+xreadout vwe rsense fbus cint sink_h ib_rd pd_h vdda vssa readout
 
 * hold regulator; its sink is allowed whenever the channel is on
 xpasshd gate_hd vdda hbus pass_hold
@@ -72,7 +70,9 @@ cwwe1 we1 vssa 30f
 cwwe2 we2 vssa 30f
 cwwe3 we3 vssa 30f
 cwcint cint vssa 20f
-cwmir mir_in vssa 10f
+cwrsense rsense vssa 10f
+cwhsense hsense vssa 10f
+cwgatehd gate_hd vssa 10f
 cwok ok vssa 40f
 cwpd pd_h vssa 40f
 .ends channel_core

@@ -26,7 +26,10 @@ vclock_rate rate 0 1
 aclock rate clk clock
 .model clock d_osc(cntl_array=[0 1] freq_array=[1meg 1meg] duty_cycle=0.5 init_phase=180
 + rise_delay=1n fall_delay=1n)
-vrst rst_s 0 pwl(0 0 2u 0 2.001u {vddd})
+* rst_n rises and falls again before it is released. A reset held from time zero gives
+* the flops clocked by the converter no edge, since d_cosim passes Icarus changes only,
+* and the Gray counter would stay unknown.
+vrst rst_s 0 pwl(0 0 1.5u 0 1.501u {vddd} 3.5u {vddd} 3.501u 0 5.5u 0 5.501u {vddd})
 rrst rst_s rst_n 50
 vchan1 chan1_s 0 pwl(0 0 2800u 0 2800.001u {vddd})
 rchan1 chan1_s chan1 50
@@ -45,7 +48,7 @@ vhigh high 0 {vddd}
 * at 30 us, once it has woken the channel into the same state
 xseq clk rst_n low chan1 chan0 low
 + low low high high settle7 low settle5 low settle3 low low low low low fout
-+ sel1 sel2 sel3 hold1 hold2 hold3 park on run sink 0 sequencer_cosim start=1 handover=30u
++ sel1 sel2 sel3 hold1 hold2 hold3 park on run sink valid 0 sequencer_cosim start=1 handover=30u
 
 .tran 20n 11500u 0 1u
 

@@ -19,7 +19,7 @@ set num_threads=1
 set numdgt=10
 op
 let supply = v(vdda)
-let gate_readout = v(xch.xcore.gate_rd)
+let gate_readout = v(xch.xcore.xreadout.gate)
 let gate_hold = v(xch.xcore.gate_hd)
 print supply gate_readout gate_hold > ota_margin.dat
 .endc

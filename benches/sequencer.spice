@@ -7,7 +7,7 @@
 .subckt sequencer_cosim clk rst_n pd_req chan1 chan0 scan
 + gate3 gate2 gate1 gate0 settle7 settle6 settle5 settle4 settle3 settle2 settle1 settle0
 + unit1 unit0 fout
-+ sel1 sel2 sel3 hold1 hold2 hold3 park on run sink vssa start=1 handover=30u run_until=1
++ sel1 sel2 sel3 hold1 hold2 hold3 park on run sink valid vssa start=1 handover=30u run_until=1
 
 aadc [rst_n pd_req chan1 chan0 scan gate3 gate2 gate1 gate0
 + settle7 settle6 settle5 settle4 settle3 settle2 settle1 settle0 unit1 unit0 fout]
@@ -31,6 +31,10 @@ adac [d_sel1 d_sel2 d_sel3 d_hold1 d_hold2 d_hold3 d_park d_on d_run d_sink]
 * 20 ns edges: the channel's own buffers square them up. With 1 ns edges ngspice
 * stopped at the wake after a long power-down at ss and ff.
 .model dac dac_bridge(out_low=0 out_high={vddd} out_undef=0 t_rise=20n t_fall=20n)
+
+* valid goes to the bench alone
+avalid [d_valid] [o_valid] dac
+rvalid o_valid valid 50
 
 * The channel's operating point is found with the static levels of an active channel
 * reading electrode "start", converter in reset. Those levels drive the pins until

@@ -16,13 +16,16 @@ xcell we1 we2 we3 re ce dl1 dl2 dl3 0 electrodes rw1=1meg rw2=1meg rw3=1meg cdl_
 xch we1 we2 we3 re ce vref vwe ibias fout
 + sel1 sel2 sel3 hold1 hold2 hold3 park on run sink vdda 0 vddd channel
 
-* logic inputs: clk 1 MHz, WE1 selected, settle 2 x 64 cycles, power-down from 300 us
-* to 10.305 ms
+* logic inputs: clk 1 MHz, WE1 selected, settle 2 x 64 cycles, one converter period a
+* result, power-down from 300 us to 10.305 ms
 vclock_rate rate 0 1
 aclock rate clk clock
 .model clock d_osc(cntl_array=[0 1] freq_array=[1meg 1meg] duty_cycle=0.5 init_phase=180
 + rise_delay=1n fall_delay=1n)
-vrst rst_s 0 pwl(0 0 2u 0 2.001u {vddd})
+* rst_n rises and falls again before it is released. A reset held from time zero gives
+* the flops clocked by the converter no edge, since d_cosim passes Icarus changes only,
+* and the Gray counter would stay unknown.
+vrst rst_s 0 pwl(0 0 1.5u 0 1.501u {vddd} 3.5u {vddd} 3.501u 0 5.5u 0 5.501u {vddd})
 rrst rst_s rst_n 50
 vpd pd_s 0 pwl(0 0 300u 0 300.001u {vddd} 10.305m {vddd} 10.305001m 0)
 rpd pd_s pd_req 50
@@ -30,24 +33,25 @@ vlow low 0 0
 vhigh high 0 {vddd}
 
 * The operating point reads WE1 with the converter in reset, and the sequencer takes
-* over at 30 us, once it has woken the channel into the same state. The converter is
-* stopped 165 us after wake, once it has counted, since it takes no part in the bias
-* recovery that the rest of the run watches.
+* over at 30 us, once it has woken the channel into the same state. With a gate of one
+* period, valid rises on the first converter period that the Gray counter has passed
+* through its synchroniser. The converter is stopped 185 us after wake, once it has
+* counted, since it takes no part in the bias recovery that the rest of the run watches.
 xseq clk rst_n pd_req low low low
-+ low low high high low low low low low low high low low low fout
-+ sel1 sel2 sel3 hold1 hold2 hold3 park on run sink 0 sequencer_cosim start=1 handover=30u
-+ run_until=10.47m
++ low low low low low low low low low low high low low low fout
++ sel1 sel2 sel3 hold1 hold2 hold3 park on run sink valid 0 sequencer_cosim start=1
++ handover=30u run_until=10.49m
 
 .tran 20n 12.4m 0 1u
 
 .control
 set num_threads=1
 set numdgt=10
-save v(fout) v(we1) v(we2) v(we3) v(re) i(vdda)
+save v(valid) v(we1) v(we2) v(we3) v(re) i(vdda)
 run
 
 let wake_at = 10.305e-3
-meas tran count_at when v(fout)=0.6 rise=1 td=10.305m
+meas tran count_at when v(valid)=0.6 rise=1 td=10.305m
 meas tran active avg i(vdda) from=170u to=290u
 meas tran down avg i(vdda) from=9.3m to=10.3m
 let active_a = -active

@@ -88,11 +88,3 @@ C {lab_pin.sym} -20 500 0 0 {name=l50 lab=pd}
 C {lab_pin.sym} 20 530 0 1 {name=l51 lab=vssa}
 C {lab_pin.sym} 20 500 0 1 {name=l52 lab=vssa}
 T {pd inverter} 50 480 0 0 0.2 0.2 {}
-C {capa.sym} 300 500 0 0 {name=Cw1 m=1 value=10f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 300 470 0 1 {name=l53 lab=in}
-C {lab_pin.sym} 300 530 0 1 {name=l54 lab=vssa}
-T {estimated wire load: 100 um to the pass} 330 490 0 0 0.2 0.2 {}
-C {capa.sym} 600 500 0 0 {name=Cw2 m=1 value=20f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 470 0 1 {name=l55 lab=out}
-C {lab_pin.sym} 600 530 0 1 {name=l56 lab=vssa}
-T {estimated wire load: 200 um to cint} 630 490 0 0 0.2 0.2 {}

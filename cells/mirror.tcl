@@ -26,7 +26,3 @@ pmos MCO -w 200u -l 1u -ng 20 -d out -g in -s x2 -b x2 -why "cascode: same as in
 pmos MPD -w 0.3u -l 1u -d in -g pdb -s vdda -b vdda -why "pd: mirror off, minimum size for leakage"
 pmos MIP -w 1u -l 0.5u -d pdb -g pd -s vdda -b vdda -why "pd inverter"
 nmos MIN -w 1u -l 0.5u -d pdb -g pd -s vssa -b vssa -why "pd inverter"
-
-# wiring
-wireload Cw1 -c 10f -net in -why "estimated wire load: 100 um to the pass"
-wireload Cw2 -c 20f -net out -why "estimated wire load: 200 um to cint"

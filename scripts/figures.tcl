@@ -117,6 +117,20 @@ proc figures::wake {values} {
     print pd_current_na [expr {1e9 * $pd}]
 }
 
+# settle after a channel change to 0.1 % of reading, and the step the electrode took
+proc figures::channel_change {values} {
+    lassign [need $values change_at cell_before cell_final ratio_end settled] \
+        change before final ratio settled
+    if {$ratio >= 1e-3} {
+        error "figures: recharge is still [format %.3g [expr {100.0 * $ratio}]] % of reading at the end"
+    }
+    if {$settled < $change} {
+        error "figures: settle point before the change"
+    }
+    print change_settle_us [expr {1e6 * ($settled - $change)}]
+    print change_step_mv [expr {1000.0 * ($final - $before)}]
+}
+
 # distance of each regulator's output from its swing limits, 0.3 V from either rail
 proc figures::ota_margin {values} {
     lassign [need $values supply gate_readout gate_hold] supply readout hold
@@ -149,6 +163,7 @@ proc figures::main {bench path} {
         bias    { bias $values }
         channel { channel $values }
         wake    { wake $values }
+        channel_change { channel_change $values }
         ota_margin { ota_margin $values }
         powerup { powerup $values }
         default { error "figures: no bench $bench" }

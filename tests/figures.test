@@ -46,6 +46,16 @@ test wake-known {last pad to settle and the first converter period} -body {
         [figure $output active_current_ua] [figure $output pd_current_na]
 } -result {120 18 55 42}
 
+# change at 100 us, settled at 3.1 ms, electrode 2.4 mV lower after the change
+test change-known {settle time and step of a channel change} -body {
+    set output [run_figures channel_change [file join $cases figures_change.dat]]
+    list [figure $output change_settle_us] [figure $output change_step_mv]
+} -result {3000 -2.4}
+
+test change-unsettled {recharge above 0.1 % at the end of the run fails} -body {
+    figures::main channel_change [file join $cases figures_change_unsettled.dat]
+} -returnCodes error -match glob -result {figures: recharge is still*}
+
 # readout gate 2.45 V and hold gate 2.80 V on 3.3 V: margins 550 and 200 mV
 test margin-known {the least distance from the swing limits} -body {
     set output [run_figures ota_margin [file join $cases figures_margin.dat]]

@@ -18,7 +18,7 @@ vcmp out cmp 0
 vpd2 pd2 0 {vdd}
 vdda2 vdda2 0 {vdd}
 ioff vdda2 ibias2 0
-xoff ibias2 pd2 leak leak leak leak leak vdda2 vssa bias
+xoff ibias2 pd2 leak leak leak leak vdda2 vssa bias
 vleak leak 0 2.7
 
 .control

@@ -1,0 +1,39 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+P 4 5 -60 -20 60 -20 60 140 -60 140 -60 -20 {}
+B 5 -82.5 -2.5 -77.5 2.5 {name=set dir=in}
+B 5 -82.5 17.5 -77.5 22.5 {name=sense dir=in}
+B 5 77.5 -2.5 82.5 2.5 {name=force dir=inout}
+B 5 77.5 17.5 82.5 22.5 {name=iout dir=out}
+B 5 -82.5 37.5 -77.5 42.5 {name=sink dir=in}
+B 5 -82.5 57.5 -77.5 62.5 {name=ib dir=inout}
+B 5 -82.5 77.5 -77.5 82.5 {name=pd dir=in}
+B 5 77.5 97.5 82.5 102.5 {name=vdda dir=inout}
+B 5 77.5 117.5 82.5 122.5 {name=vssa dir=inout}
+L 4 -80 0 -60 0 {}
+T {set} -55 -6 0 0 0.2 0.2 {}
+L 4 -80 20 -60 20 {}
+T {sense} -55 14 0 0 0.2 0.2 {}
+L 4 60 0 80 0 {}
+T {force} 55 -6 0 1 0.2 0.2 {}
+L 4 60 20 80 20 {}
+T {iout} 55 14 0 1 0.2 0.2 {}
+L 4 -80 40 -60 40 {}
+T {sink} -55 34 0 0 0.2 0.2 {}
+L 4 -80 60 -60 60 {}
+T {ib} -55 54 0 0 0.2 0.2 {}
+L 4 -80 80 -60 80 {}
+T {pd} -55 74 0 0 0.2 0.2 {}
+L 4 60 100 80 100 {}
+T {vdda} 55 94 0 1 0.2 0.2 {}
+L 4 60 120 80 120 {}
+T {vssa} 55 114 0 1 0.2 0.2 {}
+T {@symname} -40 145 0 0 0.25 0.25 {}
+T {@name} -40 -35 0 0 0.25 0.25 {}
