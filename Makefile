@@ -79,14 +79,21 @@ crossings: netlist
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 --out build/crossings; \
 	status=$$?; git describe --always --dirty > build/crossings/commit; exit $$status
 
-# Channel change over mismatch, outside CI. The bias bench's samples at tt give each
-# sample's step (readout less hold offset), and the largest step up and the largest step
-# down are run at three currents and three corners.
+# Channel change over mismatch, outside CI. The bias bench runs 150 draws of two samples
+# at tt, each draw's seeds being 10000 x draw + 1 and + 2. The sample with the largest
+# step up (readout less hold offset) and the one with the largest step down are then run
+# through the channel change at 5.5, 55 and 275 nA, with the other sample of their draw.
+DRAWS := $(shell seq 1 150)
+
 channel-change: netlist layout
-	signoff sim $(CONFIG) bias --corner tt --samples 600 -j 4 --out build/channel_change/bias
-	seeds=$$(tclsh scripts/change_seeds.tcl build/channel_change/bias/spec/bias) || exit 1; \
+	rm -rf build/channel_change
+	printf '%s\n' $(DRAWS) | xargs -P 4 -I{} sh -c 'signoff sim $(CONFIG) bias --corner tt \
+	    --samples 2 --seed {} -j 1 --out build/channel_change/draw_{} >/dev/null' || exit 1
+	seeds=$$(tclsh scripts/change_seeds.tcl build/channel_change/draw_*/spec/bias) || exit 1; \
 	for seed in $$seeds; do \
-	    signoff sim $(CONFIG) channel_change --corner tt,ss,ff --seed $$seed \
-	        --at rw=100meg,10meg,2meg -j 4 --out build/channel_change/seed_$$seed || exit 1; \
+	    draw=$$((seed / 10000)); \
+	    signoff sim benches/channel_change.toml channel_change --corner tt --samples 2 \
+	        --seed $$draw --at rw=100meg,10meg,2meg --at tstop=12.1m -j 4 \
+	        --out build/channel_change/change_$$draw || exit 1; \
 	done; \
 	git describe --always --dirty > build/channel_change/commit

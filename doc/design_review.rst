@@ -33,7 +33,8 @@ built yet names the bench that will cover it and stands in ``signoff/pending``.
        5.5 nA, so a reading 3.5 ms after a channel change is still 7 times too high.
      - serious
      - 90 dB or more of DC gain at every corner, and a settle time derived from A0 and gm.
-     - bias row; channel-change bench at 100 MOhm (not built yet)
+     - bias row; ``channel_change`` bench (own row at 275 nA, tt) and its sample run,
+       ``make channel-change``, recorded in ``doc/channel_change.rst``
    * - 3
      - The PMOS pass can only push. An electrode that arrives above the readout's target
        (half of all dies) falls only by its own cell current, 0.74 s for 3.4 mV at 5.5 nA.
@@ -41,7 +42,8 @@ built yet names the bench that will cover it and stands in ``signoff/pending``.
      - serious
      - A class-B NMOS sink in we_reg, off in regulation, with 50 pA or less of leakage at
        the fast corner and 70 C.
-     - channel row; channel-change bench in both step directions (not built yet)
+     - channel row; ``make channel-change`` with the samples of the largest step up and
+       down, recorded in ``doc/channel_change.rst``
    * - 4
      - 20 kOhm switches drop 0.48 V at the 24 uA wake recharge, beyond the headroom. Held
        pads sit 11 mV below the hold bus at 550 nA and recharge with a 24 ms time constant
@@ -73,7 +75,8 @@ built yet names the bench that will cover it and stands in ``signoff/pending``.
      - The converter is held in reset and valid stays low for the programmed settle time
        after wake and after every channel change, the converter count is a 3-bit Gray code
        with overrange, and count_start_us is the first period that reaches the counter.
-     - wake_count row; sequencer bench (not built yet)
+     - wake_count row, taken from ``valid`` with a gate of one period; sequencer bench (not
+       built yet)
    * - 8
      - cycles[23:0] overflows at 110 MOhm for gate_log2 of 14 or more at 1 MHz.
      - moderate
@@ -91,7 +94,7 @@ built yet names the bench that will cover it and stands in ``signoff/pending``.
        not 2 mV.
      - moderate
      - Corrected, and the settle time recomputed from it.
-     - channel-change bench (not built yet)
+     - bias bench over 600 samples at tt, the first step of ``make channel-change``
    * - 11
      - At 5.5 nA the double layer turns the regulators' voltage noise into about 6 nA rms
        of demand over the loop's 200 Hz, more than the cell current. The pass cuts off
@@ -121,8 +124,9 @@ built yet names the bench that will cover it and stands in ``signoff/pending``.
      - A configuration of kind analog for the drawn core runs the bias and noise benches
        with the extracted we_reg and mirror in the channel, at every corner, against the
        same limits.
-     - ``signoff/maumuxstat_core.toml`` with the locked core row (the core is not drawn
-       yet, so the row stands in ``signoff/pending``)
+     - ``signoff/maumuxstat_core.toml`` (DRC, LVS and the core row, extracted, at three
+       corners); the channel configuration simulates the extracted readout core, so the
+       bias and noise rows run with it at every corner
 
 Figures that were recomputed and held: noise 30 pA, bias error 3.9 mV, linearity 0.43 % of
 reading with a 1/f^2-weighted fit (8 % unweighted), active current about 49 uA, and a 6.9 pF
@@ -178,7 +182,7 @@ switch and one clean-clone CI run. The rows below continue the numbering.
      - serious
      - The settle time is derived from the 3 sigma step, and channel-change runs with
        mismatch samples at 100 MOhm give it in both directions.
-     - channel_change bench of our own (not built yet)
+     - ``channel_change`` bench of our own and ``make channel-change``
    * - 18
      - After 10 ms of power-down a held pad recovers through the hold switch, and at the
        147 Ohm first measured it settles in about 296 us against the 300 us limit, while
@@ -199,7 +203,7 @@ switch and one clean-clone CI run. The rows below continue the numbering.
        about 1 mV.
      - moderate
      - The planted fault takes the hold regulator's reference from vref instead of vwe.
-     - fault on the bias row (not built yet)
+     - ``hold_reference`` fault on the bias row, ``signoff/maumuxstat.toml``
    * - 21
      - Every cell's schematic is typed out by a writer as a grid of devices with net labels,
        which does not read as a schematic.

@@ -28,10 +28,14 @@ proc change_seeds::read_sample {path} {
     return [expr {1000.0 * ([dict get $values b1] - [dict get $values b2])}]
 }
 
-# steps in mV by seed, from CORNER_sample_SEED/bias.dat under a folder
-proc change_seeds::steps {folder} {
+# steps in mV by seed, from CORNER_sample_SEED/bias.dat under the folders
+proc change_seeds::steps {folders} {
     set steps [dict create]
-    foreach sample [glob -nocomplain -directory $folder -type d *_sample_*] {
+    set samples {}
+    foreach folder $folders {
+        lappend samples {*}[glob -nocomplain -directory $folder -type d *_sample_*]
+    }
+    foreach sample $samples {
         if {![regexp {_sample_([0-9]+)$} $sample -> seed]} continue
         set path [file join $sample bias.dat]
         if {![file readable $path]} {
@@ -40,7 +44,7 @@ proc change_seeds::steps {folder} {
         dict set steps $seed [read_sample $path]
     }
     if {[dict size $steps] < 2} {
-        error "change_seeds: fewer than two samples in $folder"
+        error "change_seeds: fewer than two samples in $folders"
     }
     return $steps
 }
@@ -62,12 +66,12 @@ proc change_seeds::pick {steps} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "change_seeds.tcl"} {
-    if {[llength $argv] != 1} {
-        puts stderr "usage: tclsh scripts/change_seeds.tcl BIAS_RUN_FOLDER"
+    if {[llength $argv] < 1} {
+        puts stderr "usage: tclsh scripts/change_seeds.tcl BIAS_RUN_FOLDER ..."
         exit 2
     }
     if {[catch {
-        lassign [change_seeds::pick [change_seeds::steps [lindex $argv 0]]] \
+        lassign [change_seeds::pick [change_seeds::steps $argv]] \
             up up_step down down_step mean sigma
     } message]} {
         puts stderr $message

@@ -7,7 +7,7 @@ set cases [file join [file dirname [info script]] cases]
 
 # steps +2.2, -3.0 and +0.1 mV: up is seed 1, down is seed 2
 test seeds-known {largest step either way, with its sign} -body {
-    lassign [change_seeds::pick [change_seeds::steps [file join $cases seeds]]] \
+    lassign [change_seeds::pick [change_seeds::steps [list [file join $cases seeds]]]] \
         up up_step down down_step
     list $up [format %.1f $up_step] $down [format %.1f $down_step]
 } -result {1 2.2 2 -3.0}
@@ -25,11 +25,11 @@ test seeds-sigma {mean and sigma of the steps} -body {
 } -result {1.000 1.414}
 
 test seeds-missing {a folder with no samples fails} -body {
-    change_seeds::steps [file join $cases no_such_folder]
+    change_seeds::steps [list [file join $cases no_such_folder]]
 } -returnCodes error -match glob -result {change_seeds: fewer than two samples*}
 
 test seeds-garbled {a garbled sample fails} -body {
-    change_seeds::steps [file join $cases seeds_garbled]
+    change_seeds::steps [list [file join $cases seeds_garbled]]
 } -returnCodes error -match glob -result {change_seeds: unreadable line*}
 
 cleanupTests
