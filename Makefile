@@ -87,13 +87,16 @@ DRAWS := $(shell seq 1 150)
 
 channel-change: netlist layout
 	rm -rf build/channel_change
-	printf '%s\n' $(DRAWS) | xargs -P 4 -I{} sh -c 'signoff sim $(CONFIG) bias --corner tt \
-	    --samples 2 --seed {} -j 1 --out build/channel_change/draw_{} >/dev/null' || exit 1
+	# a draw whose two samples miss the bias row exits non-zero, so the picker checks
+	# instead that every draw left both samples' measurements
+	-printf '%s\n' $(DRAWS) | xargs -P 4 -I{} sh -c 'signoff sim $(CONFIG) bias --corner tt \
+	    --samples 2 --seed {} -j 1 --out build/channel_change/draw_{} >/dev/null'
 	seeds=$$(tclsh scripts/change_seeds.tcl build/channel_change/draw_*/spec/bias) || exit 1; \
+	status=0; \
 	for seed in $$seeds; do \
 	    draw=$$((seed / 10000)); \
 	    signoff sim benches/channel_change.toml channel_change --corner tt --samples 2 \
 	        --seed $$draw --at rw=100meg,10meg,2meg --at tstop=12.1m -j 4 \
-	        --out build/channel_change/change_$$draw || exit 1; \
+	        --out build/channel_change/change_$$draw || status=1; \
 	done; \
-	git describe --always --dirty > build/channel_change/commit
+	git describe --always --dirty > build/channel_change/commit; exit $$status

@@ -35,12 +35,12 @@ vhigh high 0 {vddd}
 * The operating point reads WE1 with the converter in reset, and the sequencer takes
 * over at 30 us, once it has woken the channel into the same state. With a gate of one
 * period, valid rises on the first converter period that the Gray counter has passed
-* through its synchroniser. The converter is stopped 185 us after wake, once it has
+* through its synchroniser. The converter is stopped 165 us after wake, once it has
 * counted, since it takes no part in the bias recovery that the rest of the run watches.
 xseq clk rst_n pd_req low low low
 + low low low low low low low low low low high low low low fout
 + sel1 sel2 sel3 hold1 hold2 hold3 park on run sink valid 0 sequencer_cosim start=1
-+ handover=30u run_until=10.49m
++ handover=30u run_until=10.47m
 
 .tran 20n 12.4m 0 1u
 

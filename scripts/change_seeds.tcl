@@ -33,7 +33,11 @@ proc change_seeds::steps {folders} {
     set steps [dict create]
     set samples {}
     foreach folder $folders {
-        lappend samples {*}[glob -nocomplain -directory $folder -type d *_sample_*]
+        set found [glob -nocomplain -directory $folder -type d *_sample_*]
+        if {![llength $found]} {
+            error "change_seeds: no samples in $folder"
+        }
+        lappend samples {*}$found
     }
     foreach sample $samples {
         if {![regexp {_sample_([0-9]+)$} $sample -> seed]} continue
@@ -44,7 +48,7 @@ proc change_seeds::steps {folders} {
         dict set steps $seed [read_sample $path]
     }
     if {[dict size $steps] < 2} {
-        error "change_seeds: fewer than two samples in $folders"
+        error "change_seeds: fewer than two samples"
     }
     return $steps
 }

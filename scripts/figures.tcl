@@ -157,6 +157,37 @@ proc figures::powerup {values} {
     print powerup_pad_mv [largest $moves]
 }
 
+# mean converter reading against the mean cell current over the same window, with the
+# double layer's own share of the difference, and how far the pass and the sink detector
+# were driven toward cut-off
+proc figures::sink_noise {values} {
+    variable design_gain
+    lassign [need $values first last periods vcell rwork demand_mean demand_rms] \
+        first last periods voltage resistance demand demand_rms
+    lassign [need $values floor_readout floor_ca flicker_readout] floor_readout floor_ca flicker
+    if {$last <= $first || $periods < 1 || $voltage <= 0 || $resistance <= 0} {
+        error "figures: sink_noise has no valid window or cell current"
+    }
+    set frequency [expr {$periods / ($last - $first)}]
+    set cell [expr {$voltage / $resistance}]
+    set error [expr {100.0 * ($frequency / $design_gain / $cell - 1)}]
+    set share [expr {100.0 * $demand / $cell}]
+    print reading_error_pct $error
+    print cell_na [expr {1e9 * $cell}]
+    print double_layer_pct $share
+    print residual_pct [expr {$error - $share}]
+    print demand_rms_na [expr {1e9 * $demand_rms}]
+    print window_ms [expr {1000.0 * ($last - $first)}]
+    print floor_readout_nv [expr {1e9 * $floor_readout}]
+    print floor_ca_nv [expr {1e9 * $floor_ca}]
+    print flicker_readout_uv [expr {1e6 * $flicker}]
+
+    lassign [need $values pass_vsg_rest pass_vsg_min detector_vsg_min] rest pass detector
+    print pass_vsg_rest_mv [expr {1000.0 * $rest}]
+    print pass_vsg_min_mv [expr {1000.0 * $pass}]
+    print detector_vsg_min_mv [expr {1000.0 * $detector}]
+}
+
 proc figures::main {bench path} {
     set values [read_values $path]
     switch -- $bench {
@@ -166,6 +197,7 @@ proc figures::main {bench path} {
         channel_change { channel_change $values }
         ota_margin { ota_margin $values }
         powerup { powerup $values }
+        sink_noise { sink_noise $values }
         default { error "figures: no bench $bench" }
     }
 }

@@ -26,6 +26,10 @@ test seeds-sigma {mean and sigma of the steps} -body {
 
 test seeds-missing {a folder with no samples fails} -body {
     change_seeds::steps [list [file join $cases no_such_folder]]
+} -returnCodes error -match glob -result {change_seeds: no samples in*}
+
+test seeds-one {a single sample is not enough to pick from} -body {
+    change_seeds::pick [change_seeds::steps [list [file join $cases seeds_one]]]
 } -returnCodes error -match glob -result {change_seeds: fewer than two samples*}
 
 test seeds-garbled {a garbled sample fails} -body {

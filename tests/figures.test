@@ -73,6 +73,19 @@ test powerup-known {largest pad move over both shifter states} -body {
     figure $output powerup_pad_mv
 } -result 0.8
 
+# 44 periods in 40 ms read 6.0506 nA at 181.8 Hz/nA against 5.5 nA in the cell, 10.011 %
+# high, of which the double layer's 0.11 nA is 2 %
+test sink-noise-known {reading against the cell current, and the double layer's share} -body {
+    set output [run_figures sink_noise [file join $cases figures_sink_noise.dat]]
+    list [format %.3f [figure $output reading_error_pct]] [figure $output cell_na] \
+        [figure $output double_layer_pct] [format %.3f [figure $output residual_pct]] \
+        [figure $output window_ms] [figure $output floor_readout_nv] [figure $output detector_vsg_min_mv]
+} -result {10.011 5.5 2 8.011 40 150 550}
+
+test sink-noise-incomplete {a run without its period count fails} -body {
+    figures::main sink_noise [file join $cases figures_sink_noise_incomplete.dat]
+} -returnCodes error -result {figures: measurement periods is missing}
+
 test read-missing {a missing file fails} -body {
     figures::main bias [file join $cases no_such_file.dat]
 } -returnCodes error -match glob -result {figures: no measurement file*}

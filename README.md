@@ -74,6 +74,13 @@ the counter electrode so that the reference electrode sits at vref. The mirror o
 charges a 6.875 pF MIM capacitor from 0 V to vref, and each crossing resets it through a
 30 ns pulse, so the frequency is 181.8 Hz/nA less the dead time.
 
+The regulator's folding devices are stacks of four long NMOS in strong inversion, because
+in weak inversion their mismatch reached the input at 2.4 times the pair's and held the
+bias error above its limit (doc/failures/we_reg-offset.rst). The readout regulator, its
+pass device and the mirror are drawn as one cell, readout, by layout/readout.tcl, with the
+input pair and the mirror units in common-centroid arrays (doc/readout_layout.rst). The
+channel configuration simulates that cell from its extraction.
+
 A channel change is break-before-make at each electrode, one clk cycle a step: open the
 arriving electrode's hold switch, close its force and sense switches, open the leaving
 electrode's force and sense switches, close its hold switch. The counter is gated off
@@ -108,20 +115,26 @@ draws 2.8 nA from vdda at tt and 15.7 nA at ff.
 | rtl/ | sequencer (SystemVerilog) |
 | benches/ | ngspice benches, the electrode model, the sequencer's d_cosim wrapper; benches/cells holds block benches |
 | scripts/ | Tcl measurements (linearity fit, loop gain, bench figures) |
-| tests/ | tests of the scripts and their cases |
-| signoff/ | sign-off configurations of the channel (kind models) and of the drawn core (kind analog, not drawn yet), their locked limits, the pending list |
-| doc/ | design review, design-failure notes, bench cost |
+| layout/ | Magic script of the readout core, the project's own LU.b and wide-metal check, the layout picture script |
+| tests/ | tests of the scripts and the rule check, their cases, planted faults |
+| signoff/ | sign-off configurations of the channel (kind models) and of the drawn core (kind analog), their locked limits, the pending list |
+| doc/ | design review, design-failure notes, bench cost, crossings, channel change, readout layout, rule checks |
 
 ## Build and test
 
-The tools are ngspice (45, with d_cosim and Icarus), xschem, Icarus Verilog and Tcl, with
-the IHP SG13G2 kit in `$PDK_ROOT`. `signoff` is the project's sign-off command, a tool the
-project needs but does not contain.
+The tools are ngspice (45, with d_cosim and Icarus), xschem, Icarus Verilog, Tcl, Magic,
+Netgen and KLayout with its Python module (`$PYTHON_EXE`), with the IHP SG13G2 kit in
+`$PDK_ROOT`. `signoff` is the project's sign-off command, a tool the project needs but does
+not contain.
 
 ```
 make            # netlists, then the whole channel at typical with the four test currents
 make channel    # the multiplexed channel with the sequencer acting, at typical
-make test       # the project's own tests, then signoff run on every configuration
+make layout     # the readout core's GDS from layout/readout.tcl
+make rules      # the project's own LU.b and wide-metal check on that GDS
+make test       # the project's own tests, the rule check, then signoff run on every configuration
+make crossings       # block benches at the crossings of the ranges, outside CI
+make channel-change  # channel change over mismatch samples, outside CI
 ```
 
 `make test` ends with the sign-off verdicts and prints `signoff/pending`, the rows and parts
