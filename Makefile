@@ -6,7 +6,7 @@ NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CONFIG := signoff/maumuxstat.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist schematics channel test unit signoff layout rules crossings channel-change
+.PHONY: all netlist schematics channel test unit signoff layout rules crossings channel-change sink-noise
 all: netlist
 	signoff sim $(CONFIG) linearity --corner tt
 
@@ -100,3 +100,9 @@ channel-change: netlist layout
 	        --out build/channel_change/change_$$draw || status=1; \
 	done; \
 	git describe --always --dirty > build/channel_change/commit; exit $$status
+
+# Readout sink charge balance at 5.5 nA with injected regulator noise, in both sink
+# states, outside CI. The results are recorded in doc/sink_noise.rst.
+sink-noise: netlist layout
+	signoff sim $(CONFIG) sink_noise --corner tt --at sink=0,1 --out build/sinknoise/run -j 2; \
+	status=$$?; git describe --always --dirty > build/sinknoise/commit; exit $$status

@@ -18,7 +18,7 @@ vvddd vddd 0 {vddd}
 xlevels vref_level vwe_level 0 levels
 iibias vdda ibias 1u
 
-* regulator noise in series with vwe; the two zero sources are the noise analyses' inputs
+* regulator noise in series with vwe, and the zero sources that the noise analyses drive
 vwe_input vwe_level vwe_quiet dc 0 ac 0
 xnoise vwe vwe_quiet regulator_noise
 vref_input vref_level vref dc 0 ac 0

@@ -105,7 +105,9 @@ built yet names the bench that will cover it and stands in ``signoff/pending``.
      - we_reg has a sink enable, and the sequencer keeps the readout sink enabled only
        while settling and turns it off before counting starts, so that charge balance
        keeps the mean correct. The hold regulator's sink stays enabled.
-     - 5.5 nA transient bench with injected noise of the budgeted spectrum (not built yet)
+     - ``sink_noise`` bench, ``make sink-noise`` (``doc/sink_noise.rst``): with the sink off the
+       reading keeps its charge balance; the run also showed that the readout's sink never
+       conducts at 5.5 nA, which stands in ``signoff/pending``
    * - 12
      - The longest settle, 255 x 64 clk cycles, is 16.3 ms at 1 MHz and 1.6 ms at 10 MHz.
        First power-up with empty double layers needs about 20 ms, and a channel change to

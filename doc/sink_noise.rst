@@ -1,0 +1,160 @@
+Readout sink under regulator noise
+==================================
+
+The readout's PMOS pass can only push current into the selected electrode. A class-B
+NMOS sink in we_reg, enabled by the sink input, pulls down an electrode that arrives above
+its target, and its current does not pass through the mirror. At 5.5 nA (100 MOhm) the
+1.2 uF double layer turns the regulators' voltage noise into a current demand larger than
+the cell current, and the pass cuts off whenever the demand swings further negative than
+the cell current. If the sink takes that part, the converter reads high by the mean sink
+current. The
+sequencer therefore enables the readout sink only while settling and turns it off before
+counting. With the sink off, the double layer's charge stays bounded, and over a window of
+length T the mean mirror current equals the mean cell current plus the double layer's
+change of charge divided by T.
+
+``benches/sink_noise.sp`` checks this with the noise injected as a waveform, since ngspice
+devices are silent in a transient and ``.noise`` is linear.
+
+The bench
+---------
+
+WE1 at 100 MOhm is on the readout, WE2 and WE3 at 1 MOhm are held, and the converter is
+released at 10 us. The run starts from the deck's own operating point, with the sink set
+by ``.param sink`` (1 enabled, 0 off) and driven through 50 Ohm like the other logic
+inputs. The noise is a voltage in series with vwe, so that it moves WE against RE as the
+regulators' input noise does. The window runs from the first rising edge of fout after
+5 ms to the last one before 45 ms, and the reading is the number of periods between them
+over its length, at the design gain of 181.8 Hz/nA. ``scripts/figures.tcl sink_noise``
+turns the raw measurements into the figures below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``reading_error_pct``
+     - Mean reading against the mean cell current, (v(we1) - v(dl1)) / rw, over the window
+   * - ``cell_na``
+     - Mean cell current over the window
+   * - ``double_layer_pct``
+     - Mean current of the double layer cdl1 over the window, against the cell current
+   * - ``residual_pct``
+     - ``reading_error_pct`` less ``double_layer_pct``, which is what charge balance leaves
+   * - ``demand_rms_na``
+     - rms current of cdl1 over the window
+   * - ``window_ms``
+     - Time from the first to the last counted edge
+   * - ``pass_vsg_rest_mv``, ``pass_vsg_min_mv``
+     - Source-gate voltage of the readout pass (mirror input less pass gate) at the
+       operating point, and its least value over the window
+   * - ``detector_vsg_min_mv``
+     - vdda less the highest pass gate over the window, the least drive of the sink
+       detector
+   * - ``floor_readout_nv``, ``floor_ca_nv``, ``flicker_readout_uv``
+     - Input-referred white floors of the readout regulator and the control amplifier,
+       and the readout regulator's density at 1 Hz, from the deck's noise analyses
+
+The noise
+---------
+
+The spectrum is the budgeted flicker of the control amplifier and the readout regulator,
+4 uV/rtHz at 1 Hz each, plus the two white floors:
+
+    S(f) = 2 x (4 uV)^2 x (1 Hz / f) + e_readout^2 + e_ca^2
+
+The floors come from the bench's own noise analyses at tt, each the least input-referred
+density from 10 to 100 kHz, taken at the amplifier's high-impedance node (the pass gate
+for the readout, the node x for the control amplifier). They are 146.2 nV/rtHz for the
+readout regulator and 85.3 nV/rtHz for the control amplifier. The same analysis gives the
+readout regulator 4.59 uV/rtHz at 1 Hz, a little above its 4 uV budget. The injected
+noise keeps to the budget.
+
+The band is 10 Hz to 10 kHz. An AC analysis of the bench's circuit at tt, from vwe to
+the current in cdl1 and weighted by S(f), gives 9.5 nA rms of linear demand up to
+100 kHz. The demand rises with frequency up to the readout loop's crossover near 100 Hz,
+stays flat to about 2 kHz and falls above. The band from 10 Hz to 10 kHz carries 95 % of
+its power, and everything below 10 Hz carries 0.1 %. The 1 us step gives 100 points a
+period at the top of the band.
+
+``scripts/sink_noise_tones.tcl`` writes the noise into ``benches/sink_noise_tones.spice``
+as 120 sinusoids, 40 a decade, each carrying the power of its own slice of the band. The
+phases come from Tcl's ``rand()`` after ``srand(11)``, so the waveform is the same in
+every run (22.5 uV rms in all). The generator's test checks that the committed include is
+its current output.
+
+The run
+-------
+
+The bench is run outside CI by ``make sink-noise``, in both states at tt. Its
+``[[bench]]`` entry has no ``[[spec]]`` row, so ``signoff run`` leaves it out.
+
+The figures below come from one run in each state at tt (3.3 V, 27 C, nominal sample,
+seed 1) on 2026-12-24, at aa3b15e-dirty (``git describe --always --dirty``), with the
+command of ``make sink-noise`` and a copy of the configuration under ``build/sinknoise``
+that added the bench's entry. The readout core (we_reg, pass and mirror) was extracted
+from its layout, and every other cell came from its schematic. The two runs went side by
+side on a machine shared with other work, and took 12.0 minutes (sink = 0) and 12.5
+minutes (sink = 1) of wall time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - sink = 0
+     - sink = 1
+   * - ``reading_error_pct``
+     - -9.158 %
+     - -9.158 %
+   * - ``cell_na``
+     - 5.4999 nA
+     - 5.4999 nA
+   * - ``double_layer_pct``
+     - -7.662 %
+     - -7.662 %
+   * - ``residual_pct``
+     - -1.496 %
+     - -1.496 %
+   * - ``demand_rms_na``
+     - 9.78 nA
+     - 9.78 nA
+   * - ``window_ms`` (36 periods)
+     - 39.63 ms
+     - 39.63 ms
+   * - ``pass_vsg_rest_mv``
+     - 444 mV
+     - 444 mV
+   * - ``pass_vsg_min_mv``
+     - 187 mV
+     - 187 mV
+   * - ``detector_vsg_min_mv``
+     - 508 mV
+     - 508 mV
+
+With the sink off, the charge balance holds. The reading is 9.16 % below the cell current,
+and 7.66 % of that is the double layer giving up charge over the window. The residual,
+-1.50 %, is the channel's own gain error at 5.5 nA. The linearity bench, run the same day
+in the same configuration at tt (extracted core), reads 984.0 Hz at 5.500 nA without
+noise, 1.59 % below the design gain, and the 0.09 % between the two is 5 pA. The double
+layer's share is the low-frequency noise of a 40 ms reading and falls with a longer gate
+time. The demand of 9.78 nA rms agrees with the 9.5 nA of the AC estimate.
+
+The two states give the same figures, because the readout sink never conducts under this
+noise. The pass does cut off, since its source-gate voltage falls from 444 mV to 187 mV.
+The sink detector, however, compares the pass gate with vdda, while the readout pass's
+source is the mirror input, which sits 0.43 V below vdda at 5.5 nA and drifts up only
+slowly while the pass is off. The gate therefore never comes closer than 508 mV to vdda,
+and the detector holds the sink off. In a shorter diagnostic run with the detector's
+output probed, that output stayed within 1 mV of vdda. The hold regulator's pass has its
+source at vdda, and there the detector sees the pass directly. Case 11 of the design
+review thus does not occur at tt in the extracted core, and turning the sink off before
+counting remains the safe order. Whether the readout sink still pulls an arriving 5.5 nA
+electrode down during settling is not shown here.
+
+What was not run
+----------------
+
+Only tt and the nominal sample were run. The ss and ff corners, mismatch samples (which
+move the mirror's source-gate voltage against the detector's trip point), other noise
+seeds and window lengths, higher cell currents, the schematic core, and a sink driven by
+the sequencer rather than a static level were not run.

@@ -23,45 +23,57 @@ sg13g2_stdcell logic on 1.2 V, from 0 to 70 C.
 
 ## Results
 
-Every figure below is from the schematic (xschem netlists of the leaf cells, kit devices,
-estimated wire loads), simulated by the clean-clone `.ci/run` of commit 0f0ef88, whose
-`signoff run` ended SIGNOFF OPEN for both configurations. The bias row is the mean and 3 sigma of 30 fixed-seed
-mismatch samples at each corner; every other row is the nominal sample. The model, the
-sequencer's own bench, its flow and the layout are not built yet, and every row that is not
-met stands in `signoff/pending` with its reason.
+Every figure below comes from the clean-clone `.ci/run` of commit ebdc83b. The readout
+core (regulator, pass device and mirror) is simulated from its extracted layout, every
+other cell from its xschem schematic with estimated wire loads. The bias row is the mean
+and 3 sigma of 30 fixed-seed mismatch samples at each corner; every other row is the
+nominal sample. That run ended SIGNOFF PASS for the drawn core and SIGNOFF FAIL for the
+channel, because three rows were not yet on the pending list (bias_error at ff, wake_bias
+at ss and the fault that rests on the bias row); they are listed now, with their reasons,
+together with the model, the sequencer's own bench and its flow, which are not built yet.
 
 | Row (limit) | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Bias error, 3 sigma of 30 samples (within 5 mV), not met | -6.55 to 6.57 mV | -6.42 to 6.56 mV | -6.97 to 6.25 mV | bias |
-| Linearity, 1/f^2-weighted line over 550, 275, 55, 5.5 nA (1 %) | 0.232 % | 0.226 % | 0.261 % | linearity |
-| Noise, 0.01 to 1 Hz at 100 MOhm (50 pA) | 34.1 pA | 33.4 pA | 35.6 pA | noise |
-| Least phase margin, 12 loop cases (50 deg) | 64.9 deg | 65.4 deg | 63.9 deg | loops |
-| Bias within 1 mV after 10 ms power-down (300 us) | 165 us | 169 us | 165 us | wake |
-| First converter edge after wake (300 us) | 149 us | 149 us | 149 us | wake |
-| Power-down supply current, ff only (100 nA) | | | 18.4 nA | wake |
-| Active supply current, tt only (80 uA) | 39.3 uA | | | wake |
-| Worst channel against 181.8 Hz/nA, tt only (5 %) | 2.28 % | | | channel |
-| Channels against their mean (1 %) | 0.25 % | 0.24 % | 0.28 % | channel |
-| Hold-bus excursion at a change (stretch, 5 mV) | 16.7 mV | 14.1 mV | 20.3 mV | channel |
+| Bias error, 3 sigma of 30 samples (within 5 mV) | -4.07 to 3.36 mV | -3.99 to 3.43 mV | not met: two samples fail the operating point | bias |
+| Linearity, 1/f^2-weighted line over 550, 275, 55, 5.5 nA (1 %) | 0.226 % | 0.213 % | 0.245 % | linearity |
+| Noise, 0.01 to 1 Hz at 100 MOhm (50 pA) | 26.6 pA | 25.8 pA | 28.0 pA | noise |
+| Least phase margin, 12 loop cases (50 deg) | 66.7 deg | 67.6 deg | 65.3 deg | loops |
+| Bias within 1 mV after 10 ms power-down (300 us) | 172 us | 414 us, not met | 168 us | wake |
+| First converter period counted after wake (300 us) | 153 us | 154 us | 154 us | wake |
+| Power-down supply current, ff only (100 nA) | | | 18.3 nA | wake |
+| Active supply current, tt only (80 uA) | 41.0 uA | | | wake |
+| Worst channel against 181.8 Hz/nA, tt only (5 %) | 2.08 % | | | channel |
+| Channels against their mean (1 %) | 0.23 % | 0.22 % | 0.26 % | channel |
+| Hold-bus excursion at a change (stretch, 5 mV) | 16.7 mV | 14.3 mV | 20.6 mV | channel |
 | Regulator output margin at 110 MOhm (own row, 0 mV) | 283.5 mV | 374.0 mV | 165.1 mV | ota_margin |
-| Pad move at power-up without vddd (own row, 1 mV) | 0.063 mV | 0.052 mV | 0.064 mV | powerup |
+| Pad move at power-up without vddd (own row, 1 mV) | 0.060 mV | 0.051 mV | 0.065 mV | powerup |
+| Channel change to 275 nA, settle to 0.1 % (own row, 2.5 ms) | 0.74 ms | | | channel_change |
 | Converter alone at 550, 55, 5.5 nA | 98.90, 9.941, 0.9947 kHz | 89.96, 9.042, 0.9047 kHz | 109.73, 11.03, 1.103 kHz | converter |
 | Converter dead time at 550 nA (own row, 100 ns) | 46.0 ns | 53.5 ns | 44.5 ns | converter |
 | Hold switch at vwe (own row, 100 Ohm) | 58.5 Ohm | 85.5 Ohm | 50.4 Ohm | switches |
 | Force switch at vwe (own row, 2 kOhm) | 816 Ohm | 1053 Ohm | 743 Ohm | switches |
 | Supply detector current with vddd present (own row, 20 nA) | 2.78 nA | 0.12 nA | 15.7 nA | vddd_ok |
 | Supply detector rising trip (own row, 0.7 to 0.95 V) | 0.81 V | 0.85 V | 0.75 V | vddd_ok |
+| Drawn readout core, sensed pad against vwe at 550 nA, extracted (5 mV) | -0.02 mV | -0.01 mV | -0.07 mV | core |
+
+The drawn core is 188.4 um by 158.8 um, clean in the kit's DRC, matched by LVS and clean
+in the project's own LU.b and wide-metal check (doc/readout_layout.rst,
+doc/rule_checks.rst).
 
 In the channel bench the sequencer (in Icarus, through d_cosim) reads WE1 at 1 MOhm from the
 operating point, then changes to WE2 at 2 MOhm and WE3 at 10 MOhm with settle times of 2.6 ms
-and 8.2 ms. The channel reads 97.68, 48.97 and 9.818 kHz at 549.8, 274.9 and 54.99 nA at
-tt. The long settle times come from the readout loop at ff, which the failure notes in
-doc/failures explain. The converter figures at 55 and 5.5 nA only show that it runs, since
+and 8.2 ms. The converter figures at 55 and 5.5 nA only show that it runs, since
 its trip point lies 0.6 to 1 mV below vref and a dead time read at those currents means
 nothing.
 
 Noise is an estimate from .noise at the operating point, with the converter held in reset,
 because ngspice has no periodic noise analysis and its devices are silent in transient.
+
+Outside CI, `make crossings` runs every block bench at five crossings of the ranges
+(doc/crossings.rst), `make channel-change` runs the channel change over the mismatch
+samples with the largest regulator offset difference (doc/channel_change.rst), and
+`make sink-noise` runs the 5.5 nA channel with injected regulator noise
+(doc/sink_noise.rst).
 
 ## How the channel works
 
