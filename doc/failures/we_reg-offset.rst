@@ -64,5 +64,7 @@ at tt give 3.94 mV (``make channel-change``, its bias step).
 
 The price is the low end of the output swing. The folding node at 0.35 V leaves the
 output cascode in triode below about 0.33 V, so the regulator's block budget of 0.3 V is
-missed at every crossing (``doc/crossings.rst``). The channel benches, the wake bench with
-its recharge of up to 24 uA an electrode among them, meet their rows with this swing.
+missed at every crossing (``doc/crossings.rst``). The channel, linearity, loops and
+ota_margin benches meet their rows with it. The wake bench at ss does not: the bias now
+settles 414 us after wake against 300 us (169 us before this change), and whether the
+lower swing or the slower folding stacks cause it is not known yet (``signoff/pending``).

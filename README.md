@@ -23,14 +23,14 @@ sg13g2_stdcell logic on 1.2 V, from 0 to 70 C.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit ebdc83b. The readout
-core (regulator, pass device and mirror) is simulated from its extracted layout, every
-other cell from its xschem schematic with estimated wire loads. The bias row is the mean
-and 3 sigma of 30 fixed-seed mismatch samples at each corner; every other row is the
-nominal sample. That run ended SIGNOFF PASS for the drawn core and SIGNOFF FAIL for the
-channel, because three rows were not yet on the pending list (bias_error at ff, wake_bias
-at ss and the fault that rests on the bias row); they are listed now, with their reasons,
-together with the model, the sequencer's own bench and its flow, which are not built yet.
+Every figure below comes from the clean-clone `.ci/run` of commit 1c7c104, which ended
+SIGNOFF OPEN for the channel and SIGNOFF PASS for the drawn core. The readout core
+(regulator, pass device and mirror) is simulated from its extracted layout, every other
+cell from its xschem schematic with estimated wire loads. The bias row is the mean and 3
+sigma of 30 fixed-seed mismatch samples at each corner; every other row is the nominal
+sample. Two locked rows are not met (bias_error at ff, wake_bias at ss), and they stand in
+`signoff/pending` with their reasons, beside the model, the sequencer's own bench and its
+flow, which are not built yet.
 
 | Row (limit) | tt | ss | ff | Bench |
 |---|---|---|---|---|
