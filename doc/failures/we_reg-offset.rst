@@ -66,5 +66,7 @@ The price is the low end of the output swing. The folding node at 0.35 V leaves 
 output cascode in triode below about 0.33 V, so the regulator's block budget of 0.3 V is
 missed at every crossing (``doc/crossings.rst``). The channel, linearity, loops and
 ota_margin benches meet their rows with it. The wake bench at ss does not: the bias now
-settles 414 us after wake against 300 us (169 us before this change), and whether the
-lower swing or the slower folding stacks cause it is not known yet (``signoff/pending``).
+settles 414 us after wake against 300 us (169 us before this change), With the regulator as it
+was before this change and the same benches, the wake bench gives 169 us at ss again, so
+the new regulator's recovery after power-down is the cause. Which part of it is not
+known yet (``signoff/pending``).
