@@ -5,21 +5,10 @@
 # the sample with the largest step up and the one with the largest step down.
 
 namespace eval change_seeds {}
+source [file join [file dirname [file normalize [info script]]] figures.tcl]
 
 proc change_seeds::read_sample {path} {
-    set channel [open $path r]
-    set values [dict create]
-    while {[gets $channel line] >= 0} {
-        set line [string trim $line]
-        if {$line eq ""} continue
-        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$} $line -> name value]
-            || ![string is double -strict $value]} {
-            close $channel
-            error "change_seeds: unreadable line '$line' in $path"
-        }
-        dict set values $name $value
-    }
-    close $channel
+    set values [figures::read_values $path change_seeds]
     foreach name {b1 b2} {
         if {![dict exists $values $name]} {
             error "change_seeds: $name missing in $path"

@@ -8,9 +8,10 @@ namespace eval figures {
     variable bias_target 0.55
 }
 
-proc figures::read_values {path} {
+# who names the caller in the error messages
+proc figures::read_values {path {who figures}} {
     if {![file readable $path]} {
-        error "figures: no measurement file $path"
+        error "$who: no measurement file $path"
     }
     set channel [open $path r]
     set values [dict create]
@@ -20,7 +21,7 @@ proc figures::read_values {path} {
         if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$} $line -> name value]
             || ![string is double -strict $value]} {
             close $channel
-            error "figures: unreadable line '$line' in $path"
+            error "$who: unreadable line '$line' in $path"
         }
         dict set values $name $value
     }
