@@ -110,18 +110,18 @@ C {lab_pin.sym} 880 500 0 0 {name=l62 lab=vcp}
 C {lab_pin.sym} 920 530 0 1 {name=l63 lab=gate}
 C {lab_pin.sym} 920 500 0 1 {name=l64 lab=vdda}
 T {p cascode: weak inversion, L 2u for ro} 950 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 500 0 0 {name=MTA l=10u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1200 500 0 0 {name=MTA l=5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 470 0 1 {name=l65 lab=vdda}
 C {lab_pin.sym} 1180 500 0 0 {name=l66 lab=na}
 C {lab_pin.sym} 1220 530 0 1 {name=l67 lab=pa}
 C {lab_pin.sym} 1220 500 0 1 {name=l68 lab=vdda}
-T {load: 1 uA, 200 um2; more area lowers the mirror pole into the readout loop} 1250 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 500 0 0 {name=MTB l=10u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {load: 1 uA, 100 um2; L 5u, since at 8u or more the mirror pole makes the loop ring while it slews} 1250 480 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 500 0 0 {name=MTB l=5u w=20u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 470 0 1 {name=l69 lab=vdda}
 C {lab_pin.sym} 1480 500 0 0 {name=l70 lab=na}
 C {lab_pin.sym} 1520 530 0 1 {name=l71 lab=pb}
 C {lab_pin.sym} 1520 500 0 1 {name=l72 lab=vdda}
-T {load: 1 uA, 200 um2; more area lowers the mirror pole into the readout loop} 1550 480 0 0 0.2 0.2 {}
+T {load: 1 uA, 100 um2; L 5u, since at 8u or more the mirror pole makes the loop ring while it slews} 1550 480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 750 0 0 {name=MF1 l=4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 720 0 1 {name=l73 lab=vdda}
 C {lab_pin.sym} -20 750 0 0 {name=l74 lab=ib}
@@ -224,18 +224,18 @@ C {lab_pin.sym} 1180 1250 0 0 {name=l138 lab=ib}
 C {lab_pin.sym} 1220 1280 0 1 {name=l139 lab=ylim}
 C {lab_pin.sym} 1220 1250 0 1 {name=l140 lab=vdda}
 T {sink drive limit: 1 uA} 1250 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1250 0 0 {name=MEN l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 1250 0 0 {name=MINV l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1520 1220 0 1 {name=l141 lab=ylim}
-C {lab_pin.sym} 1480 1250 0 0 {name=l142 lab=sinkb}
-C {lab_pin.sym} 1520 1280 0 1 {name=l143 lab=yen}
+C {lab_pin.sym} 1480 1250 0 0 {name=l142 lab=xd}
+C {lab_pin.sym} 1520 1280 0 1 {name=l143 lab=y}
 C {lab_pin.sym} 1520 1250 0 1 {name=l144 lab=vdda}
-T {sink enable} 1550 1230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=MINV l=4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 1470 0 1 {name=l145 lab=yen}
-C {lab_pin.sym} -20 1500 0 0 {name=l146 lab=xd}
-C {lab_pin.sym} 20 1530 0 1 {name=l147 lab=y}
+T {sink drive switch: long L for leakage} 1550 1230 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 1500 0 0 {name=MXS l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 1 {name=l145 lab=vdda}
+C {lab_pin.sym} -20 1500 0 0 {name=l146 lab=sink}
+C {lab_pin.sym} 20 1530 0 1 {name=l147 lab=xd}
 C {lab_pin.sym} 20 1500 0 1 {name=l148 lab=vdda}
-T {sink drive switch: long L for leakage} 50 1480 0 0 0.2 0.2 {}
+T {sink off: detector held high, so no node floats between two off devices} 50 1480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 1500 0 0 {name=MYD l=10u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 1470 0 1 {name=l149 lab=y}
 C {lab_pin.sym} 280 1500 0 0 {name=l150 lab=y}

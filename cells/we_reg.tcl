@@ -29,8 +29,8 @@ nmos MCA -w 40u -l 4u -ng 4 -d na -g vcn -s fa -b vssa -why "n cascode: weak inv
 nmos MCB -w 40u -l 4u -ng 4 -d gate -g vcn -s fb -b vssa -why "n cascode: weak inversion, L 4u for ro"
 pmos MPA -w 40u -l 2u -ng 4 -d na -g vcp -s pa -b vdda -why "p cascode: weak inversion, L 2u for ro"
 pmos MPB -w 40u -l 2u -ng 4 -d gate -g vcp -s pb -b vdda -why "p cascode: weak inversion, L 2u for ro"
-pmos MTA -w 20u -l 10u -ng 2 -d pa -g na -s vdda -b vdda -why "load: 1 uA, 200 um2; more area lowers the mirror pole into the readout loop"
-pmos MTB -w 20u -l 10u -ng 2 -d pb -g na -s vdda -b vdda -why "load: 1 uA, 200 um2; more area lowers the mirror pole into the readout loop"
+pmos MTA -w 20u -l 5u -ng 2 -d pa -g na -s vdda -b vdda -why "load: 1 uA, 100 um2; L 5u, since at 8u or more the mirror pole makes the loop ring while it slews"
+pmos MTB -w 20u -l 5u -ng 2 -d pb -g na -s vdda -b vdda -why "load: 1 uA, 100 um2; L 5u, since at 8u or more the mirror pole makes the loop ring while it slews"
 
 # cascode bias
 pmos MF1 -w 2u -l 4u -d bn -g ib -s vdda -b vdda -why "feed: 0.5 uA"
@@ -54,8 +54,8 @@ nmos MR2 -w 0.3u -l 10u -d r1 -g bn -s vssa -b vssa -why "detector reference: fe
 
 # class-B sink
 pmos MLIM -w 4u -l 4u -d ylim -g ib -s vdda -b vdda -why "sink drive limit: 1 uA"
-pmos MEN -w 1u -l 4u -d yen -g sinkb -s ylim -b vdda -why "sink enable"
-pmos MINV -w 1u -l 4u -d y -g xd -s yen -b vdda -why "sink drive switch: long L for leakage"
+pmos MINV -w 1u -l 4u -d y -g xd -s ylim -b vdda -why "sink drive switch: long L for leakage"
+pmos MXS -w 1u -l 0.5u -d xd -g sink -s vdda -b vdda -why "sink off: detector held high, so no node floats between two off devices"
 nmos MYD -w 1u -l 10u -d y -g y -s vssa -b vssa -why "sink diode"
 nmos MSINK -w 10u -l 10u -d out -g y -s vssa -b vssa -why "sink: 10 x diode, 11 uA, long L for leakage"
 nmos MYB -w 0.3u -l 10u -d y -g bn -s vssa -b vssa -why "sink gate bleed: holds y at vssa"

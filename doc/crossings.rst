@@ -228,41 +228,41 @@ Regulator (we_reg)
      - at most 8 uA (we_reg_quiescent)
      - 7.42
      - 7.37
-     - 7.46
+     - 7.47
      - 7.42
      - 7.38
      - met
    * - dc_gain_db
      - at least 90 dB (we_reg_gain)
-     - 93.7
-     - 92.3
+     - 93.8
+     - 92.4
      - 94.0
-     - 93.7
+     - 93.8
      - 92.4
      - met
    * - offset_mv
      - within 0.5 mV (we_reg_offset_mid)
-     - -0.009
-     - -0.016
-     - -0.093
-     - -0.009
-     - -0.114
+     - -0.011
+     - -0.020
+     - -0.119
+     - -0.011
+     - -0.150
      - met
    * - offset_at_0v3_mv
      - within 0.5 mV (we_reg_swing_low)
      - -2.35
      - -3.73
-     - -1.97
+     - -1.99
      - -2.35
-     - -3.80
+     - -3.82
      - missed at every crossing
    * - offset_at_top_mv
      - within 0.5 mV (we_reg_swing_high)
-     - 0.066
-     - 0.082
-     - 0.409
-     - 0.066
-     - 0.406
+     - 0.063
+     - 0.073
+     - 0.383
+     - 0.063
+     - 0.367
      - met
    * - sink_off_pa
      - at most 50 pA (we_reg_sink_leakage)
@@ -282,11 +282,11 @@ Regulator (we_reg)
      -
    * - gain_at_top_db
      -
-     - 66.0
-     - 59.1
-     - 56.0
-     - 66.0
-     - 53.1
+     - 66.6
+     - 61.0
+     - 56.1
+     - 66.6
+     - 53.8
      -
    * - hold_11n_gate_below_vdda_v
      - 0.5 V (architecture, Blocks, not a row)

@@ -22,8 +22,8 @@ set devices {
     MCB   nmos  40    4    4   gate   vcn    fb     vssa
     MPA   pmos  40    2    4   na     vcp    pa     vdda
     MPB   pmos  40    2    4   gate   vcp    pb     vdda
-    MTA   pmos  20   10    2   pa     na     vdda   vdda
-    MTB   pmos  20   10    2   pb     na     vdda   vdda
+    MTA   pmos  20    5    2   pa     na     vdda   vdda
+    MTB   pmos  20    5    2   pb     na     vdda   vdda
     MF1   pmos   2    4    1   bn     ib     vdda   vdda
     MND   nmos  20    8    2   bn     bn     vssa   vssa
     MF3   pmos   2    4    1   bf     ib     vdda   vdda
@@ -41,14 +41,14 @@ set devices {
     MR1   nmos   0.3 10    1   xd     bn     r1     vssa
     MR2   nmos   0.3 10    1   r1     bn     vssa   vssa
     MLIM  pmos   4    4    1   ylim   ib     vdda   vdda
-    MEN   pmos   1    4    1   yen    sinkb  ylim   vdda
-    MINV  pmos   1    4    1   y      xd     yen    vdda
+    MINV  pmos   1    4    1   y      xd     ylim   vdda
     MYD   nmos   1   10    1   y      y      vssa   vssa
     MSINK nmos  10   10    1   force  y      vssa   vssa
     MYB   nmos   0.3 10    1   y      bn     vssa   vssa
     MYS   nmos   1    0.5  1   y      sinkb  vssa   vssa
     MYP   nmos   1    0.5  1   y      pd     vssa   vssa
     MXP   pmos   1    0.5  1   xd     pdb    vdda   vdda
+    MXS   pmos   1    0.5  1   xd     sink   vdda   vdda
     MGP   pmos   1    4    1   gate   pdb    vdda   vdda
     MBP   pmos   1    0.5  1   ib     pdb    vdda   vdda
     MBN   nmos   1    0.5  1   bn     pd     vssa   vssa
@@ -83,7 +83,7 @@ set left_blocks {
     {loads  pmos vdda {{device MPA device MTA device MTB device MPB}}}
     {mirror pmos vdda {{array {MI1 MI2 MI3 MI4} {MO1 MO2 MO3 MO4} 2}}}
     {pbias  pmos vdda {{device MIB device MT device MF1 device MF2 device MF3 device MLIM device MCP1 device MCP2}
-                       {device MEN device MINV device MDET device MXP device MGP device MBP device MI1P device MI2P device MPD device MIP}}}
+                       {device MXS device MINV device MDET device MXP device MGP device MBP device MI1P device MI2P device MPD device MIP}}}
 }
 set right_blocks {
     {folding nmos vssa {{stack {MNA4 MNA3 MNA2 MNA1} stack {MNB1 MNB2 MNB3 MNB4}}}}

@@ -65,8 +65,7 @@ at tt give 3.94 mV (``make channel-change``, its bias step).
 The price is the low end of the output swing. The folding node at 0.35 V leaves the
 output cascode in triode below about 0.33 V, so the regulator's block budget of 0.3 V is
 missed at every crossing (``doc/crossings.rst``). The channel, linearity, loops and
-ota_margin benches meet their rows with it. The wake bench at ss does not: the bias now
-settles 414 us after wake against 300 us (169 us before this change), With the regulator as it
-was before this change and the same benches, the wake bench gives 169 us at ss again, so
-the new regulator's recovery after power-down is the cause. Which part of it is not
-known yet (``signoff/pending``).
+ota_margin benches meet their rows with it. The wake bench at ss did not: the bias
+settled 414 us after wake against 300 us (169 us before this change). The 20 um / 10 um
+loads were the cause, through ringing while the regulator slews, and they are now
+20 um / 5 um (see the note on the wake ringing at ss).

@@ -9,3 +9,8 @@ is ten times the diode.
 We gave the switch and its enable device L = 4 um and added a bleed of a few
 nA from the sink gate to vssa, biased from the n mirror. The off leakage is now
 2.5 pA at ff, 70 C.
+
+The enable device was later removed, since with the sink disabled it left a
+floating node that lost the bias operating point at ff (see the note on that
+fault). The switch keeps its L = 4 um; a disabled sink now holds the switch's
+gate at vdda.
