@@ -24,18 +24,21 @@ ratio at the end.
 
 ``make channel-change`` first runs the bias bench on 150 draws of two samples at tt. The
 step of each sample is its WE1 bias less its WE2 bias (readout less hold). Over the 300
-samples the step has a mean of 0.010 mV and a sigma of 0.959 mV, and the largest steps
-are +2.769 mV (sample 1260001, 2.9 sigma) and -2.520 mV (sample 1390002, 2.6 sigma). The
+samples the step has a mean of 0.025 mV and a sigma of 1.207 mV, and the largest steps
+are +3.660 mV (sample 1260001, 3.0 sigma) and -3.209 mV (sample 1430002, 2.7 sigma). The
 two draws holding them then run the channel change at the three currents, together with
 the other sample of each draw and the nominal sample.
 
 The run
 -------
 
-The figures come from the run of ``make channel-change`` on 2026-12-24 between 21:08 and
-21:41 UTC on commit aa3b15e, whose working tree differed only in the Makefile, the sample
-picker and documents. The readout core is simulated from its extracted layout, every
-other cell from its schematic, at tt (3.3 V, 27 C).
+The figures come from the run of ``make channel-change`` on 2026-12-25 between 00:55 and
+01:15 UTC on commit dd751fd (regulator loads of 20 um / 5 um, sink driver without its
+enable device), whose working tree differed only in documents and ``signoff/pending``.
+The readout core is simulated from its extracted layout, every other cell from its
+schematic, at tt (3.3 V, 27 C). The earlier run on aa3b15e, with the loads of 20 um /
+10 um, drew other samples (the change of devices moved the draws) and is not repeated
+here.
 
 .. list-table:: Settle to 0.1 % of reading after a channel change (tt)
    :header-rows: 1
@@ -46,33 +49,33 @@ other cell from its schematic, at tt (3.3 V, 27 C).
      - 55 nA
      - 5.5 nA
    * - 1260001
-     - +2.74 mV
-     - 2.57 ms
-     - 3.18 ms
-     - not settled (0.196 % at 12 ms)
+     - +3.61 to +3.63 mV
+     - 2.64 ms
+     - 3.19 ms
+     - not settled (0.111 % at 12 ms)
    * - 1260002
-     - +0.43 mV
-     - 2.07 ms
-     - 2.72 ms
-     - not settled (0.177 %)
+     - +1.55 to +1.58 mV
+     - 2.42 ms
+     - 3.00 ms
+     - not settled (0.130 %)
+   * - 1430001
+     - +1.75 to +1.78 mV
+     - 2.46 ms
+     - 3.06 ms
+     - not settled (0.163 %)
    * - nominal
      - -0.01 to -0.04 mV
-     - 0.74 ms
-     - 2.31 ms
+     - 0.78 ms
+     - 2.32 ms
      - not settled (30.4 %)
-   * - 1390001
-     - -1.59 mV
-     - 3.00 ms
-     - 6.51 ms
-     - not settled (99.4 %)
-   * - 1390002
-     - -2.56 mV
-     - 3.12 ms
-     - 6.64 ms
+   * - 1430002
+     - -3.24 to -3.26 mV
+     - 3.13 ms
+     - 6.35 ms
      - not settled (99.4 %)
 
 The step measured in the channel (the WE2 cell voltage after the change less before it)
-agrees with the one the bias bench gave for the same sample within 0.05 mV, which shows
+agrees with the one the bias bench gave for the same sample within 0.06 mV, which shows
 that a draw carries the same mismatch in both benches.
 
 What it shows
@@ -80,14 +83,14 @@ What it shows
 
 At 275 and 55 nA the readout recharges an electrode that arrives low within 3.2 ms, close
 to the plan's estimate (2.5 ms and 3 ms for a 3.4 mV step). An electrode that arrives high
-takes up to 6.6 ms at 55 nA, because the pass device cuts off and only the class-B sink
+takes up to 6.4 ms at 55 nA, because the pass device cuts off and only the class-B sink
 pulls it down.
 
 At 5.5 nA no sample settles within 12 ms, the nominal one included, against the plan's
 6.5 ms. An electrode that arrives high keeps a recharge equal to its whole reading at
 12 ms, so the sink does not engage at that current and the double layer discharges
-through its own cell only. An electrode that arrives low is still recharging at about
-0.2 % after 12 ms, and the nominal sample at 30 %, which points at a readout loop gain
+through its own cell only. An electrode that arrives low is still recharging at 0.11 to
+0.16 % after 12 ms, and the nominal sample at 30 %, which points at a readout loop gain
 well below the 90 dB that the plan's settle estimate assumes. Both are open and listed
 in ``signoff/pending``. CI runs the nominal sample at 275 nA as a row of our own
 (``channel_change_settle``, at most 2.5 ms).

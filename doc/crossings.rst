@@ -57,23 +57,24 @@ The run
 
 Every figure below comes from the schematic (xschem netlists of the leaf cells, the
 kit's devices, junction areas, and the estimated wire loads that the cells still carry),
-nominal sample, seed 1. It is the run of ``make crossings`` started on 2026-12-24 at
-20:56 UTC, with the project's fixed options and two simulations at a time. The run
-started on d2289f7 with the changes that were committed as 8f54786 at 20:57 UTC, while
-it was running, and the make target wrote ``8f54786-dirty`` to ``build/crossings/commit``
-at its end. At that point no cell, bench or configuration differed from 8f54786, and the
-figures belong to that commit. The whole run took 286 s of wall time, and no single run
-took more than 39 s (``ls_down_tran`` at ss_bcs). Other simulations shared the machine's
-eight cores during the run.
+nominal sample, seed 1. It is the run of ``make crossings`` started on 2026-12-25 at
+00:33 UTC, with the project's fixed options and two simulations at a time. It ran on
+2a511d1 with the regulator changes that were then committed as dd751fd, and the make
+target wrote ``2a511d1-dirty`` to ``build/crossings/commit``; no cell, bench or
+configuration differed from dd751fd. The whole run took 297 s of wall time. Other
+simulations shared the machine's eight cores during the run.
 
 The we_reg netlist is the final cell: input pair 40 um / 5 um in four fingers, folding
 devices as two stacks of four 10 um / 10 um NMOS on their own bias replica (MNF1 to MNF4,
-fed by MF3), loads 20 um / 10 um in two fingers and MCN2 at 0.6 um / 10 um. The readout
-core is now a drawn cell (Readout core layout), simulated extracted in the channel by its
-own configuration. It does not enter the block benches, which take we_reg, pass_read and
-the mirror from their own schematics. The netlists are the same as those of the earlier
-run at 19:31 UTC on d2289f7, and so is every figure except the bias cell's, whose deck now
-runs. Each run keeps its netlist in ``build/crossings/spec/BENCH/CROSSING/cells.spice``.
+fed by MF3), loads 20 um / 5 um in two fingers, MCN2 at 0.6 um / 10 um, and a sink driver
+whose detector node is held at vdda while sink is low. Against the earlier run on
+8f54786 (loads 20 um / 10 um and a sink enable device in series with the sink switch)
+only the regulator's figures moved, by at most 0.04 mV in offset and 2 dB in gain. Every
+other figure in the tables below was compared with this run's printed figures by a
+short script (not committed) and agrees to the digits shown. The readout core is a drawn cell (Readout core
+layout), simulated extracted in the channel by its own configuration. It does not enter
+the block benches, which take we_reg, pass_read and the mirror from their own
+schematics. Each run keeps its netlist in ``build/crossings/spec/BENCH/CROSSING/cells.spice``.
 
 ``benches/crossings.toml`` includes the main configuration, adds the five crossings and
 the benches that it lacks, and holds the block budgets of the architecture (its block
@@ -759,8 +760,8 @@ bias_cell_current.
 **Regulator output swing.** With its output (gate) held at 0.3 V the regulator's gain
 falls to 22 to 26 dB and the input offset reads -2.0 to -3.8 mV at every crossing. The
 folding stacks run in strong inversion to cut their share of the offset, which took the
-channel's bias error at 3 sigma from 6.6 mV to below 4 mV (failure note "we_reg offset
-from its folding devices", where the runs are named), and a stack needs about 0.35 V of
+channel's bias error at 3 sigma from 6.6 mV to 4.2 to 4.4 mV (failure notes "we_reg offset
+from its folding devices" and on the wake ringing at ss, where the runs are named), and a stack needs about 0.35 V of
 headroom. The folding node (fb) sits at 0.35 to 0.39 V at mid-rail and can only fall to
 0.30 to 0.32 V, so at the low end the output cascode MCB has 15 to 16 mV across it against
 a Vdsat of 0.13 to 0.16 V, sits deep in triode, and the output stops at 0.32 V (ff_0c_3v6)

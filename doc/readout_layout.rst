@@ -18,7 +18,7 @@ It is made by ``layout/png.py`` with ``klayout -zz``.
 Floorplan
 ---------
 
-The cell is 188.4 um wide and 158.8 um high (30011 um2). It has two columns of
+The cell is 168.7 um wide and 159.0 um high (26830 um2). It has two columns of
 blocks with a spine of vertical Metal3 trunks between them. Each block is one well
 or one patch of substrate inside its own tap ring, and holds one or two rows of
 devices.
@@ -120,10 +120,10 @@ Rings and ties
 Every PMOS block sits in its own NWell with an ntap ring inside the well, tied to
 the well's net in the block's top channel. Every NMOS block has a ptap ring tied to
 vssa. Blocks with two rows get one more tap strip between the rows, joined to the
-ring. A sampled check of the GDS (0.25 um grid) finds every N+ area outside NWell
-within 15 um of a ptap, so LU.b (20 um) holds, and the kit's own LU.b check finds
-nothing. Blocks stand 3 um apart, which keeps NWells of different nets 1.8 um
-apart and N+ 0.62 um from any NWell.
+ring. The project's own rule check (``make rules``, Layout rule checks) finds no
+N+ area outside NWell farther than 20 um from a substrate tie (LU.b) on the GDS of
+dd751fd, and the kit's own LU.b check finds nothing. Blocks stand 3 um apart, which
+keeps NWells of different nets 1.8 um apart and N+ 0.62 um from any NWell.
 
 Ports
 -----
@@ -164,10 +164,10 @@ Every port is a label on its Metal3 trunk, at the top of the spine.
 Results
 -------
 
-From ``signoff run signoff/maumuxstat_core.toml`` on 2026-12-24 at 20:33 UTC, on
-commit d2289f7 with the layout files still uncommitted in the working tree. The
+From ``signoff run signoff/maumuxstat_core.toml`` on 2026-12-25 at 01:03 UTC, on
+commit dd751fd (loads of 20 um / 5 um, sink driver without its enable device). The
 bench ``benches/core.sp`` ran on the extracted netlist (capacitance only), without
-mismatch. The whole run took 12 s.
+mismatch. The whole run took 9 s and ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -179,25 +179,23 @@ mismatch. The whole run took 12 s.
    * - LVS
      - match
    * - core_bias_error, tt (3.3 V, 27 C)
-     - -0.020 mV
+     - -0.028 mV
    * - core_bias_error, ss (3.0 V, 0 C)
-     - -0.011 mV
+     - -0.013 mV
    * - core_bias_error, ff (3.6 V, 70 C)
-     - -0.072 mV
+     - -0.108 mV
    * - fault layout_finger (first MA finger on set)
      - caught by LVS
 
-The limit of core_bias_error is -5 to 5 mV. The run ended SIGNOFF FAIL only because
-the pending row ``maumuxstat_core:spec:core_bias_error`` has nothing left under it.
+The limit of core_bias_error is -5 to 5 mV. The channel configuration
+(``signoff/maumuxstat.toml``) lists readout with this layout, so its benches
+simulate the extracted core.
 
 Not done
 --------
 
 - Density and antenna rules were not run, since the cell is not a finished tile.
 - The row was not run with mismatch, because the locked row has no samples.
-- channel.spice still instantiates the three cells, and signoff/maumuxstat.toml has
-  no layout key for readout yet, so the channel benches still simulate the
-  schematic.
 - Magic's extraction gives three of the shorted dummies a source area far above
   their own (25 to 77 um2, with perimeters of 0.26 to 0.71 mm), on fb, x1 and x2.
   The dummies draw no current, so only some junction capacitance on those nets is

@@ -65,10 +65,13 @@ The spectrum is the budgeted flicker of the control amplifier and the readout re
 
 The floors come from the bench's own noise analyses at tt, each the least input-referred
 density from 10 to 100 kHz, taken at the amplifier's high-impedance node (the pass gate
-for the readout, the node x for the control amplifier). They are 146.2 nV/rtHz for the
-readout regulator and 85.3 nV/rtHz for the control amplifier. The same analysis gives the
-readout regulator 4.59 uV/rtHz at 1 Hz, a little above its 4 uV budget. The injected
-noise keeps to the budget.
+for the readout, the node x for the control amplifier). In the run that wrote the tones
+(aa3b15e, regulator loads of 20 um / 10 um) they were 146.2 nV/rtHz for the readout
+regulator and 85.3 nV/rtHz for the control amplifier, and the readout regulator had
+4.59 uV/rtHz at 1 Hz. With the final loads of 20 um / 5 um the same analyses give
+153.1 and 87.9 nV/rtHz and 5.29 uV/rtHz at 1 Hz (run below). The tones were not
+rewritten for the 5 % and 3 % higher floors, and the injected flicker keeps to the
+4 uV budget, below the regulator's own 5.29 uV.
 
 The band is 10 Hz to 10 kHz. An AC analysis of the bench's circuit at tt, from vwe to
 the current in cdl1 and weighted by S(f), gives 9.5 nA rms of linear demand up to
@@ -90,12 +93,13 @@ The bench is run outside CI by ``make sink-noise``, in both states at tt. Its
 ``[[bench]]`` entry has no ``[[spec]]`` row, so ``signoff run`` leaves it out.
 
 The figures below come from one run in each state at tt (3.3 V, 27 C, nominal sample,
-seed 1) on 2026-12-24, at aa3b15e-dirty (``git describe --always --dirty``), with the
-command of ``make sink-noise`` and a copy of the configuration under ``build/sinknoise``
-that added the bench's entry. The readout core (we_reg, pass and mirror) was extracted
-from its layout, and every other cell came from its schematic. The two runs went side by
-side on a machine shared with other work, and took 12.0 minutes (sink = 0) and 12.5
-minutes (sink = 1) of wall time.
+seed 1), started on 2026-12-25 at 01:05 UTC by ``make sink-noise`` on dd751fd, whose
+working tree differed only in documents and ``signoff/pending`` (``build/sinknoise/commit``
+reads dd751fd-dirty). The readout core (we_reg, pass and mirror) was extracted from its
+layout, and every other cell came from its schematic. The two runs went side by side with
+the channel-change run on the same machine, and the make target took 11.3 minutes of wall
+time. The earlier run on aa3b15e, with the long loads and the sink enable device, gave the
+same figures to within 0.03 % of reading and 2 mV.
 
 .. list-table::
    :header-rows: 1
@@ -104,20 +108,20 @@ minutes (sink = 1) of wall time.
      - sink = 0
      - sink = 1
    * - ``reading_error_pct``
-     - -9.158 %
-     - -9.158 %
+     - -9.156 %
+     - -9.156 %
    * - ``cell_na``
      - 5.4999 nA
      - 5.4999 nA
    * - ``double_layer_pct``
-     - -7.662 %
-     - -7.662 %
+     - -7.663 %
+     - -7.663 %
    * - ``residual_pct``
-     - -1.496 %
-     - -1.496 %
+     - -1.493 %
+     - -1.493 %
    * - ``demand_rms_na``
-     - 9.78 nA
-     - 9.78 nA
+     - 9.81 nA
+     - 9.81 nA
    * - ``window_ms`` (36 periods)
      - 39.63 ms
      - 39.63 ms
@@ -128,22 +132,22 @@ minutes (sink = 1) of wall time.
      - 187 mV
      - 187 mV
    * - ``detector_vsg_min_mv``
-     - 508 mV
-     - 508 mV
+     - 507 mV
+     - 507 mV
 
 With the sink off, the charge balance holds. The reading is 9.16 % below the cell current,
 and 7.66 % of that is the double layer giving up charge over the window. The residual,
--1.50 %, is the channel's own gain error at 5.5 nA. The linearity bench, run the same day
-in the same configuration at tt (extracted core), reads 984.0 Hz at 5.500 nA without
+-1.49 %, is the channel's own gain error at 5.5 nA. The linearity bench at tt in the clean-clone
+CI run of CIRUN (extracted core) reads 984.0 Hz at 5.500 nA without
 noise, 1.59 % below the design gain, and the 0.09 % between the two is 5 pA. The double
 layer's share is the low-frequency noise of a 40 ms reading and falls with a longer gate
-time. The demand of 9.78 nA rms agrees with the 9.5 nA of the AC estimate.
+time. The demand of 9.81 nA rms agrees with the 9.5 nA of the AC estimate.
 
 The two states give the same figures, because the readout sink never conducts under this
 noise. The pass does cut off, since its source-gate voltage falls from 444 mV to 187 mV.
 The sink detector, however, compares the pass gate with vdda, while the readout pass's
 source is the mirror input, which sits 0.43 V below vdda at 5.5 nA and drifts up only
-slowly while the pass is off. The gate therefore never comes closer than 508 mV to vdda,
+slowly while the pass is off. The gate therefore never comes closer than 507 mV to vdda,
 and the detector holds the sink off. In a shorter diagnostic run with the detector's
 output probed, that output stayed within 1 mV of vdda. The hold regulator's pass has its
 source at vdda, and there the detector sees the pass directly. Case 11 of the design

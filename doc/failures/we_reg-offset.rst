@@ -60,7 +60,10 @@ unless named):
 A larger pair loads the sense node and larger loads lower the mirror pole of the folded
 cascode, and both come into the readout loop at 1 MOhm, whose crossover is near 700 kHz.
 We kept the original pair and 200 um2 loads. With the readout core extracted, 600 samples
-at tt give 3.94 mV (``make channel-change``, its bias step).
+at tt gave 3.94 mV (``make channel-change`` on aa3b15e, its bias step). The loads later
+became 20 um / 5 um (see the end of this note), and the 300 samples of ``make
+channel-change`` on dd751fd give -4.30 to +4.21 mV at 3 sigma, the worst of the three pads
+of each sample.
 
 The price is the low end of the output swing. The folding node at 0.35 V leaves the
 output cascode in triode below about 0.33 V, so the regulator's block budget of 0.3 V is
