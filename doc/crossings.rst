@@ -49,7 +49,7 @@ block's shortest bench was run once at five such crossings. vddd is 1.08 V where
      - wcs
 
 Note that ss_0c_3v0 is the ss corner of ``signoff/maumuxstat.toml`` under another name.
-It reproduces the ss figures of the clean-clone CI run of 0f0ef88 for the converter,
+It reproduces the ss figures of the clean-clone CI runs of 0f0ef88 and cd31fa3 for the converter,
 the switches and the supply detector, which checks the set-up.
 
 The run

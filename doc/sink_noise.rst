@@ -138,7 +138,7 @@ same figures to within 0.03 % of reading and 2 mV.
 With the sink off, the charge balance holds. The reading is 9.16 % below the cell current,
 and 7.66 % of that is the double layer giving up charge over the window. The residual,
 -1.49 %, is the channel's own gain error at 5.5 nA. The linearity bench at tt in the clean-clone
-CI run of CIRUN (extracted core) reads 984.0 Hz at 5.500 nA without
+CI run of cd31fa3 (extracted core) reads 984.0 Hz at 5.500 nA without
 noise, 1.59 % below the design gain, and the 0.09 % between the two is 5 pA. The double
 layer's share is the low-frequency noise of a 40 ms reading and falls with a longer gate
 time. The demand of 9.81 nA rms agrees with the 9.5 nA of the AC estimate.

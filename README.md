@@ -23,42 +23,44 @@ sg13g2_stdcell logic on 1.2 V, from 0 to 70 C.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 1c7c104, which ended
+Every figure below comes from the clean-clone `.ci/run` of commit cd31fa3, which ended
 SIGNOFF OPEN for the channel and SIGNOFF PASS for the drawn core. The readout core
 (regulator, pass device and mirror) is simulated from its extracted layout, every other
 cell from its xschem schematic with estimated wire loads. The bias row is the mean and 3
 sigma of 30 fixed-seed mismatch samples at each corner; every other row is the nominal
-sample. Two locked rows are not met (bias_error at ff, wake_bias at ss), and they stand in
-`signoff/pending` with their reasons, beside the model, the sequencer's own bench and its
-flow, which are not built yet.
+sample. Every transistor row of the specification is met at every corner it names. What
+`signoff run` leaves open are the rows of the model, the sequencer's own bench and its
+flow, which are not built yet and stand in `signoff/pending`.
 
 | Row (limit) | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Bias error, 3 sigma of 30 samples (within 5 mV) | -4.07 to 3.36 mV | -3.99 to 3.43 mV | not met: two samples fail the operating point | bias |
-| Linearity, 1/f^2-weighted line over 550, 275, 55, 5.5 nA (1 %) | 0.226 % | 0.213 % | 0.245 % | linearity |
-| Noise, 0.01 to 1 Hz at 100 MOhm (50 pA) | 26.6 pA | 25.8 pA | 28.0 pA | noise |
-| Least phase margin, 12 loop cases (50 deg) | 66.7 deg | 67.6 deg | 65.3 deg | loops |
-| Bias within 1 mV after 10 ms power-down (300 us) | 172 us | 414 us, not met | 168 us | wake |
-| First converter period counted after wake (300 us) | 153 us | 154 us | 154 us | wake |
+| Bias error, 3 sigma of 30 samples (within 5 mV) | -4.27 to 3.74 mV | -4.21 to 3.73 mV | -4.41 to 3.68 mV | bias |
+| Linearity, 1/f^2-weighted line over 550, 275, 55, 5.5 nA (1 %) | 0.226 % | 0.212 % | 0.240 % | linearity |
+| Noise, 0.01 to 1 Hz at 100 MOhm (50 pA) | 30.3 pA | 29.6 pA | 31.8 pA | noise |
+| Least phase margin, 12 loop cases (50 deg) | 73.6 deg | 74.6 deg | 72.1 deg | loops |
+| Bias within 1 mV after 10 ms power-down (300 us) | 160 us | 170 us | 159 us | wake |
+| First converter period counted after wake (300 us) | 153 us | 154 us | 153 us | wake |
 | Power-down supply current, ff only (100 nA) | | | 18.3 nA | wake |
 | Active supply current, tt only (80 uA) | 41.0 uA | | | wake |
 | Worst channel against 181.8 Hz/nA, tt only (5 %) | 2.08 % | | | channel |
-| Channels against their mean (1 %) | 0.23 % | 0.22 % | 0.26 % | channel |
-| Hold-bus excursion at a change (stretch, 5 mV) | 16.7 mV | 14.3 mV | 20.6 mV | channel |
+| Channels against their mean (1 %) | 0.21 % | 0.19 % | 0.25 % | channel |
+| Hold-bus excursion at a change (stretch, 5 mV) | 16.6 mV | 14.2 mV | 20.3 mV | channel |
 | Regulator output margin at 110 MOhm (own row, 0 mV) | 283.5 mV | 374.0 mV | 165.1 mV | ota_margin |
 | Pad move at power-up without vddd (own row, 1 mV) | 0.060 mV | 0.051 mV | 0.065 mV | powerup |
-| Channel change to 275 nA, settle to 0.1 % (own row, 2.5 ms) | 0.74 ms | | | channel_change |
+| Channel change to 275 nA, settle to 0.1 % (own row, 2.5 ms) | 0.78 ms | | | channel_change |
 | Converter alone at 550, 55, 5.5 nA | 98.90, 9.941, 0.9947 kHz | 89.96, 9.042, 0.9047 kHz | 109.73, 11.03, 1.103 kHz | converter |
 | Converter dead time at 550 nA (own row, 100 ns) | 46.0 ns | 53.5 ns | 44.5 ns | converter |
 | Hold switch at vwe (own row, 100 Ohm) | 58.5 Ohm | 85.5 Ohm | 50.4 Ohm | switches |
 | Force switch at vwe (own row, 2 kOhm) | 816 Ohm | 1053 Ohm | 743 Ohm | switches |
 | Supply detector current with vddd present (own row, 20 nA) | 2.78 nA | 0.12 nA | 15.7 nA | vddd_ok |
 | Supply detector rising trip (own row, 0.7 to 0.95 V) | 0.81 V | 0.85 V | 0.75 V | vddd_ok |
-| Drawn readout core, sensed pad against vwe at 550 nA, extracted (5 mV) | -0.02 mV | -0.01 mV | -0.07 mV | core |
+| Drawn readout core, sensed pad against vwe at 550 nA, extracted (5 mV) | -0.03 mV | -0.01 mV | -0.11 mV | core |
 
-The drawn core is 188.4 um by 158.8 um, clean in the kit's DRC, matched by LVS and clean
+The drawn core is 168.7 um by 159.0 um, clean in the kit's DRC, matched by LVS and clean
 in the project's own LU.b and wide-metal check (doc/readout_layout.rst,
-doc/rule_checks.rst).
+doc/rule_checks.rst). The planted faults that CI applies to copies, the hold regulator
+taking vref as its reference and one common-centroid finger moved to the other net, fail
+bias_error and LVS.
 
 In the channel bench the sequencer (in Icarus, through d_cosim) reads WE1 at 1 MOhm from the
 operating point, then changes to WE2 at 2 MOhm and WE3 at 10 MOhm with settle times of 2.6 ms
@@ -88,7 +90,9 @@ charges a 6.875 pF MIM capacitor from 0 V to vref, and each crossing resets it t
 
 The regulator's folding devices are stacks of four long NMOS in strong inversion, because
 in weak inversion their mismatch reached the input at 2.4 times the pair's and held the
-bias error above its limit (doc/failures/we_reg-offset.rst). The readout regulator, its
+bias error above its limit (doc/failures/we_reg-offset.rst). Its loads are 20 um / 5 um,
+since longer loads made both regulators ring while they slewed after a wake
+(doc/failures/wake-ss-ringing.rst). The readout regulator, its
 pass device and the mirror are drawn as one cell, readout, by layout/readout.tcl, with the
 input pair and the mirror units in common-centroid arrays (doc/readout_layout.rst). The
 channel configuration simulates that cell from its extraction.
