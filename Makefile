@@ -6,7 +6,7 @@ NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CONFIG := signoff/maumuxstat.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist schematics channel test unit signoff layout rules crossings channel-change sink-noise
+.PHONY: all netlist channel test unit signoff layout rules crossings channel-change sink-noise
 all: netlist
 	signoff sim $(CONFIG) linearity --corner tt
 
@@ -35,10 +35,6 @@ build/gds/readout.gds: layout/readout.tcl
 
 doc/readout_layout.png: build/gds/readout.gds layout/png.py
 	klayout -zz -r layout/png.py -rd gds=build/gds/readout.gds -rd png=$@
-
-# schematics are typed out from their device lists
-schematics:
-	for list in cells/*.tcl; do tclsh scripts/schematic.tcl $$list || exit 1; done
 
 # Sequencer for the d_cosim benches, on a 1 us time grid. When ngspice rejects an
 # analog step after Icarus has advanced, the shim reports a time reversal as soon as

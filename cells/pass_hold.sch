@@ -4,13 +4,25 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by scripts/schematic.tcl from cells/pass_hold.tcl. Edit the device list, not this file.} -400 -300 0 0 0.3 0.3 {}
-C {ipin.sym} -400 -200 0 0 {name=p1 lab=gate}
-C {iopin.sym} -400 -160 0 0 {name=p2 lab=src}
-C {iopin.sym} -400 -120 0 0 {name=p3 lab=drn}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 l=10u w=10u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=src}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=gate}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=drn}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=src}
-T {hold pass: long L keeps VSG near 0.5 V at 11 nA} 50 -20 0 0 0.2 0.2 {}
+T {Hold pass device} -100 -160 0 0 0.3 0.3 {}
+T {hold pass, long L keeps
+VSG near 0.5 V at 11 nA} 130 -40 0 0 0.2 0.2 {}
+N -100 0 -20 0 {lab=gate}
+N 20 -30 20 -70 {lab=src}
+N 20 -70 110 -70 {lab=src}
+N 110 -70 200 -70 {lab=src}
+N 20 0 110 0 {lab=src}
+N 110 0 110 -70 {lab=src}
+N 20 30 20 80 {lab=drn}
+N 20 80 200 80 {lab=drn}
+C {ipin.sym} -100 0 0 0 {name=p1 lab=gate}
+C {iopin.sym} 200 -70 0 0 {name=p2 lab=src}
+C {iopin.sym} 200 80 0 0 {name=p3 lab=drn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1
+l=10u
+w=10u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}

@@ -4,21 +4,44 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by scripts/schematic.tcl from cells/tgate_force.tcl. Edit the device list, not this file.} -400 -300 0 0 0.3 0.3 {}
-C {iopin.sym} -400 -200 0 0 {name=p1 lab=a}
-C {iopin.sym} -400 -160 0 0 {name=p2 lab=b}
-C {ipin.sym} -400 -120 0 0 {name=p3 lab=en}
-C {ipin.sym} -400 -80 0 0 {name=p4 lab=enb}
-C {iopin.sym} -400 -40 0 0 {name=p5 lab=vdda}
-C {iopin.sym} -400 0 0 0 {name=p6 lab=vssa}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 l=0.45u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=a}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=en}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=b}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vssa}
-T {force: 1.2 kOhm at ss, 1.35 V} 50 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=M2 l=0.4u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=a}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=enb}
-C {lab_pin.sym} 320 30 0 1 {name=l7 lab=b}
-C {lab_pin.sym} 320 0 0 1 {name=l8 lab=vdda}
+T {Force switch} -200 -220 0 0 0.3 0.3 {}
+T {force switch
+1.2 kOhm at ss and 1.35 V} -160 15 0 1 0.2 0.2 {}
+N -200 -80 -20 -80 {lab=a}
+N -20 -80 300 -80 {lab=a}
+N -20 -30 -20 -80 {lab=a}
+N 300 -30 300 -80 {lab=a}
+N -20 30 -20 80 {lab=b}
+N -20 80 300 80 {lab=b}
+N 300 80 460 80 {lab=b}
+N 300 30 300 80 {lab=b}
+N 20 0 70 0 {lab=en}
+N 260 0 210 0 {lab=enb}
+N -200 -140 380 -140 {lab=vdda}
+N 380 -140 380 0 {lab=vdda}
+N 380 0 300 0 {lab=vdda}
+N -200 140 -140 140 {lab=vssa}
+N -140 140 -140 0 {lab=vssa}
+N -140 0 -20 0 {lab=vssa}
+C {iopin.sym} -200 -80 0 1 {name=p1 lab=a}
+C {iopin.sym} 460 80 0 0 {name=p2 lab=b}
+C {ipin.sym} 70 0 0 1 {name=p3 lab=en}
+C {ipin.sym} 210 0 0 0 {name=p4 lab=enb}
+C {iopin.sym} -200 -140 0 1 {name=p5 lab=vdda}
+C {iopin.sym} -200 140 0 1 {name=p6 lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 1 {name=M1
+l=0.45u
+w=3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 280 0 0 0 {name=M2
+l=0.4u
+w=3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}

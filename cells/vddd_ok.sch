@@ -4,123 +4,185 @@ K {}
 V {}
 S {}
 E {}
-T {Typed out by scripts/schematic.tcl from cells/vddd_ok.tcl. Edit the device list, not this file.} -400 -300 0 0 0.3 0.3 {}
-C {iopin.sym} -400 -200 0 0 {name=p1 lab=vddd}
-C {opin.sym} -400 -160 0 0 {name=p2 lab=ok}
-C {iopin.sym} -400 -120 0 0 {name=p3 lab=vdda}
-C {iopin.sym} -400 -80 0 0 {name=p4 lab=vssa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=MR1 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=vdda}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=g1}
-C {lab_pin.sym} 20 30 0 1 {name=l3 lab=g1}
-C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vdda}
-T {reference diode: the pull-up copies 0.3 of it} 50 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 0 0 0 {name=MR2 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 1 {name=l5 lab=g1}
-C {lab_pin.sym} 280 0 0 0 {name=l6 lab=g2}
-C {lab_pin.sym} 320 30 0 1 {name=l7 lab=r2}
-C {lab_pin.sym} 320 0 0 1 {name=l8 lab=g1}
-T {four diodes of two 0.3 x 10 um devices: 0.1 nA at ss, 11 nA at ff} 350 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 0 0 0 {name=MR3 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l9 lab=r2}
-C {lab_pin.sym} 580 0 0 0 {name=l10 lab=g2}
-C {lab_pin.sym} 620 30 0 1 {name=l11 lab=g2}
-C {lab_pin.sym} 620 0 0 1 {name=l12 lab=g1}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MR4 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 1 {name=l13 lab=g2}
-C {lab_pin.sym} 880 0 0 0 {name=l14 lab=g3}
-C {lab_pin.sym} 920 30 0 1 {name=l15 lab=r4}
-C {lab_pin.sym} 920 0 0 1 {name=l16 lab=g2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 0 0 0 {name=MR5 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l17 lab=r4}
-C {lab_pin.sym} 1180 0 0 0 {name=l18 lab=g3}
-C {lab_pin.sym} 1220 30 0 1 {name=l19 lab=g3}
-C {lab_pin.sym} 1220 0 0 1 {name=l20 lab=g2}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1500 0 0 0 {name=MR6 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1520 -30 0 1 {name=l21 lab=g3}
-C {lab_pin.sym} 1480 0 0 0 {name=l22 lab=g4}
-C {lab_pin.sym} 1520 30 0 1 {name=l23 lab=r6}
-C {lab_pin.sym} 1520 0 0 1 {name=l24 lab=g3}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 250 0 0 {name=MR7 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 220 0 1 {name=l25 lab=r6}
-C {lab_pin.sym} -20 250 0 0 {name=l26 lab=g4}
-C {lab_pin.sym} 20 280 0 1 {name=l27 lab=g4}
-C {lab_pin.sym} 20 250 0 1 {name=l28 lab=g3}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 250 0 0 {name=MR8 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 220 0 1 {name=l29 lab=g4}
-C {lab_pin.sym} 280 250 0 0 {name=l30 lab=vssa}
-C {lab_pin.sym} 320 280 0 1 {name=l31 lab=r8}
-C {lab_pin.sym} 320 250 0 1 {name=l32 lab=g4}
-T {tail: gate on vssa, two devices} 350 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 250 0 0 {name=MR9 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 220 0 1 {name=l33 lab=r8}
-C {lab_pin.sym} 580 250 0 0 {name=l34 lab=vssa}
-C {lab_pin.sym} 620 280 0 1 {name=l35 lab=vssa}
-C {lab_pin.sym} 620 250 0 1 {name=l36 lab=g4}
-C {sg13g2_pr/cap_cmim.sym} 900 250 0 0 {name=CR model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 900 220 0 1 {name=l37 lab=vdda}
-C {lab_pin.sym} 900 280 0 1 {name=l38 lab=g1}
-T {holds g1: a nanoamp node with no charge stalls the step control} 930 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 250 0 0 {name=MU l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 220 0 1 {name=l39 lab=vdda}
-C {lab_pin.sym} 1180 250 0 0 {name=l40 lab=g1}
-C {lab_pin.sym} 1220 280 0 1 {name=l41 lab=sense}
-C {lab_pin.sym} 1220 250 0 1 {name=l42 lab=vdda}
-T {pull-up: 0.3 of the reference, sets the falling trip} 1250 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 250 0 0 {name=MN l=1u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 220 0 1 {name=l43 lab=sense}
-C {lab_pin.sym} 1480 250 0 0 {name=l44 lab=vddd}
-C {lab_pin.sym} 1520 280 0 1 {name=l45 lab=vssa}
-C {lab_pin.sym} 1520 250 0 1 {name=l46 lab=vssa}
-T {sense: 3.3 times the keeper sets the rising trip, and beats keeper and pull-up at 1.08 V} 1550 230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 500 0 0 {name=MK l=10u w=0.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 470 0 1 {name=l47 lab=vdda}
-C {lab_pin.sym} -20 500 0 0 {name=l48 lab=okp}
-C {lab_pin.sym} 20 530 0 1 {name=l49 lab=sense}
-C {lab_pin.sym} 20 500 0 1 {name=l50 lab=vdda}
-T {keeper: up to 9 uA while vddd rises, none once ok is high} 50 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 300 500 0 0 {name=CS model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
-C {lab_pin.sym} 300 470 0 1 {name=l51 lab=vdda}
-C {lab_pin.sym} 300 530 0 1 {name=l52 lab=sense}
-T {14 fF: sense follows vdda up while vddd is absent, then the keeper holds it} 330 490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 600 500 0 0 {name=MP1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 620 470 0 1 {name=l53 lab=vdda}
-C {lab_pin.sym} 580 500 0 0 {name=l54 lab=sense}
-C {lab_pin.sym} 620 530 0 1 {name=l55 lab=okp}
-C {lab_pin.sym} 620 500 0 1 {name=l56 lab=vdda}
-T {first inverter: strong, so that okp never hangs on a weak device} 650 480 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 500 0 0 {name=MN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 920 470 0 1 {name=l57 lab=okp}
-C {lab_pin.sym} 880 500 0 0 {name=l58 lab=sense}
-C {lab_pin.sym} 920 530 0 1 {name=l59 lab=vssa}
-C {lab_pin.sym} 920 500 0 1 {name=l60 lab=vssa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1200 500 0 0 {name=MP2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 470 0 1 {name=l61 lab=vdda}
-C {lab_pin.sym} 1180 500 0 0 {name=l62 lab=okp}
-C {lab_pin.sym} 1220 530 0 1 {name=l63 lab=okn}
-C {lab_pin.sym} 1220 500 0 1 {name=l64 lab=vdda}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1500 500 0 0 {name=MN2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 1520 470 0 1 {name=l65 lab=okn}
-C {lab_pin.sym} 1480 500 0 0 {name=l66 lab=okp}
-C {lab_pin.sym} 1520 530 0 1 {name=l67 lab=vssa}
-C {lab_pin.sym} 1520 500 0 1 {name=l68 lab=vssa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 750 0 0 {name=MP3 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 720 0 1 {name=l69 lab=vdda}
-C {lab_pin.sym} -20 750 0 0 {name=l70 lab=okn}
-C {lab_pin.sym} 20 780 0 1 {name=l71 lab=ok}
-C {lab_pin.sym} 20 750 0 1 {name=l72 lab=vdda}
-T {en driver: ten shifters} 50 730 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 750 0 0 {name=MN3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 720 0 1 {name=l73 lab=ok}
-C {lab_pin.sym} 280 750 0 0 {name=l74 lab=okn}
-C {lab_pin.sym} 320 780 0 1 {name=l75 lab=vssa}
-C {lab_pin.sym} 320 750 0 1 {name=l76 lab=vssa}
-T {en driver: ten shifters} 350 730 0 0 0.2 0.2 {}
-C {capa.sym} 600 750 0 0 {name=Cw1 m=1 value=50f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 600 720 0 1 {name=l77 lab=ok}
-C {lab_pin.sym} 600 780 0 1 {name=l78 lab=vssa}
-T {estimated wire load: en line} 630 740 0 0 0.2 0.2 {}
-C {capa.sym} 900 750 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
-C {lab_pin.sym} 900 720 0 1 {name=l79 lab=sense}
-C {lab_pin.sym} 900 780 0 1 {name=l80 lab=vssa}
-T {estimated wire load} 930 740 0 0 0.2 0.2 {}
+T {vddd detector, ok high while vddd is present} -480 -600 0 0 0.3 0.3 {}
+C {iopin.sym} 200 -200 0 1 {name=p1 lab=vddd}
+C {opin.sym} 1720 -200 0 0 {name=p2 lab=ok}
+C {iopin.sym} -480 -500 0 1 {name=p3 lab=vdda}
+C {iopin.sym} -480 500 0 1 {name=p4 lab=vssa}
+N -480 -500 1520 -500 {lab=vdda}
+N -480 500 1640 500 {lab=vssa}
+C {sg13g2_pr/sg13_hv_pmos.sym} 20 -420 0 1 {name=MR1 l=10u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 0 -420 0 -450 {lab=vdda}
+N 0 -450 0 -500 {lab=vdda}
+N 0 -390 0 -370 {lab=g1}
+N 0 -370 0 -330 {lab=g1}
+N 0 -370 60 -370 {lab=g1}
+N 60 -370 60 -420 {lab=g1}
+C {lab_wire.sym} 30 -370 0 0 {name=l1 lab=g1}
+T {reference diode,} 80 -480 0 0 0.2 0.2 {}
+T {the pull-up copies 0.3 of it} 80 -465 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 20 -300 0 1 {name=MR2 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 20 -200 0 1 {name=MR3 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 0 -300 0 -330 {lab=g1}
+N 0 -270 0 -250 {lab=r2}
+N 0 -250 0 -230 {lab=r2}
+C {lab_pin.sym} 0 -250 0 0 {name=l2 lab=r2}
+N 0 -300 -120 -300 {lab=g1}
+N -120 -300 -120 -200 {lab=g1}
+N -120 -200 0 -200 {lab=g1}
+N 40 -300 60 -300 {lab=g2}
+N 60 -300 60 -200 {lab=g2}
+N 60 -200 40 -200 {lab=g2}
+N 0 -170 0 -150 {lab=g2}
+N 0 -150 0 -130 {lab=g2}
+N 0 -150 60 -150 {lab=g2}
+N 60 -150 60 -200 {lab=g2}
+C {lab_wire.sym} 30 -150 0 0 {name=l3 lab=g2}
+C {sg13g2_pr/sg13_hv_pmos.sym} 20 -100 0 1 {name=MR4 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 20 0 0 1 {name=MR5 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 0 -100 0 -130 {lab=g2}
+N 0 -70 0 -50 {lab=r4}
+N 0 -50 0 -30 {lab=r4}
+C {lab_pin.sym} 0 -50 0 0 {name=l4 lab=r4}
+N 0 -100 -120 -100 {lab=g2}
+N -120 -100 -120 0 {lab=g2}
+N -120 0 0 0 {lab=g2}
+N 40 -100 60 -100 {lab=g3}
+N 60 -100 60 0 {lab=g3}
+N 60 0 40 0 {lab=g3}
+N 0 30 0 50 {lab=g3}
+N 0 50 0 70 {lab=g3}
+N 0 50 60 50 {lab=g3}
+N 60 50 60 0 {lab=g3}
+C {lab_wire.sym} 30 50 0 0 {name=l5 lab=g3}
+C {sg13g2_pr/sg13_hv_pmos.sym} 20 100 0 1 {name=MR6 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 20 200 0 1 {name=MR7 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 0 100 0 70 {lab=g3}
+N 0 130 0 150 {lab=r6}
+N 0 150 0 170 {lab=r6}
+C {lab_pin.sym} 0 150 0 0 {name=l6 lab=r6}
+N 0 100 -120 100 {lab=g3}
+N -120 100 -120 200 {lab=g3}
+N -120 200 0 200 {lab=g3}
+N 40 100 60 100 {lab=g4}
+N 60 100 60 200 {lab=g4}
+N 60 200 40 200 {lab=g4}
+N 0 230 0 250 {lab=g4}
+N 0 250 0 270 {lab=g4}
+N 0 250 60 250 {lab=g4}
+N 60 250 60 200 {lab=g4}
+C {lab_wire.sym} 30 250 0 0 {name=l7 lab=g4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 20 300 0 1 {name=MR8 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 20 400 0 1 {name=MR9 l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 0 300 0 270 {lab=g4}
+N 0 330 0 350 {lab=r8}
+N 0 350 0 370 {lab=r8}
+C {lab_pin.sym} 0 350 0 0 {name=l8 lab=r8}
+N 0 300 -120 300 {lab=g4}
+N -120 300 -120 400 {lab=g4}
+N -120 400 0 400 {lab=g4}
+N 40 300 60 300 {lab=vssa}
+N 60 300 60 400 {lab=vssa}
+N 60 400 40 400 {lab=vssa}
+N 60 400 60 500 {lab=vssa}
+N 0 430 0 500 {lab=vssa}
+T {four diodes of two 0.3 x 10 um devices,} -460 -230 0 0 0.2 0.2 {}
+T {0.1 nA at ss, 11 nA at ff} -460 -215 0 0 0.2 0.2 {}
+T {tail, gate on vssa, two devices} -460 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} -240 -380 0 0 {name=CR model=cap_cmim w=10e-6 l=10e-6 m=1 spiceprefix=X}
+N -240 -410 -240 -500 {lab=vdda}
+N -240 -350 -240 -300 {lab=g1}
+N -240 -300 -120 -300 {lab=g1}
+T {holds g1, a nanoamp node} -460 -340 0 0 0.2 0.2 {}
+T {with no charge stalls} -460 -325 0 0 0.2 0.2 {}
+T {the step control} -460 -310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 -420 0 0 {name=MU l=10u w=0.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 340 -420 340 -450 {lab=vdda}
+N 340 -450 340 -500 {lab=vdda}
+N 40 -420 60 -420 {lab=g1}
+N 60 -420 300 -420 {lab=g1}
+N 340 -390 340 -340 {lab=sense}
+N 340 -340 340 -230 {lab=sense}
+T {pull-up, 0.3 of the reference,} 355 -490 0 0 0.2 0.2 {}
+T {sets the falling trip} 355 -475 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 -200 0 0 {name=MN l=1u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 340 -200 340 -170 {lab=vssa}
+N 340 -170 340 500 {lab=vssa}
+N 200 -200 300 -200 {lab=vddd}
+T {sense, 3.3x the keeper sets the rising trip,} 355 -120 0 0 0.2 0.2 {}
+T {and beats keeper and pull-up at 1.08 V} 355 -105 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 -420 0 0 {name=MK l=10u w=0.9u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 540 -420 540 -450 {lab=vdda}
+N 540 -450 540 -500 {lab=vdda}
+N 500 -420 480 -420 {lab=okp}
+C {lab_pin.sym} 480 -420 0 0 {name=l9 lab=okp}
+N 540 -390 540 -340 {lab=sense}
+T {keeper, up to 9 uA while vddd rises,} 555 -490 0 0 0.2 0.2 {}
+T {none once ok is high} 555 -475 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 760 -420 0 0 {name=CS model=cap_cmim w=3e-6 l=3e-6 m=1 spiceprefix=X}
+N 760 -450 760 -500 {lab=vdda}
+N 760 -390 760 -340 {lab=sense}
+N 340 -340 540 -340 {lab=sense}
+N 540 -340 760 -340 {lab=sense}
+N 760 -340 860 -340 {lab=sense}
+N 860 -340 1040 -340 {lab=sense}
+C {lab_wire.sym} 440 -340 0 0 {name=l10 lab=sense}
+T {14 fF, sense follows vdda up while vddd is absent,} 775 -490 0 0 0.2 0.2 {}
+T {then the keeper holds it} 775 -475 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1100 -280 0 0 {name=MP1 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1120 -280 1120 -310 {lab=vdda}
+N 1120 -310 1120 -500 {lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1100 -120 0 0 {name=MN1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1120 -120 1120 -90 {lab=vssa}
+N 1120 -90 1120 500 {lab=vssa}
+N 1080 -280 1060 -280 {lab=sense}
+N 1060 -280 1060 -200 {lab=sense}
+N 1060 -200 1060 -120 {lab=sense}
+N 1060 -120 1080 -120 {lab=sense}
+N 1120 -250 1120 -200 {lab=okp}
+N 1120 -200 1120 -150 {lab=okp}
+N 1040 -340 1040 -200 {lab=sense}
+N 1040 -200 1060 -200 {lab=sense}
+N 1120 -200 1240 -200 {lab=okp}
+N 1240 -200 1260 -200 {lab=okp}
+C {lab_wire.sym} 1180 -200 0 0 {name=l11 lab=okp}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -280 0 0 {name=MP2 l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1320 -280 1320 -310 {lab=vdda}
+N 1320 -310 1320 -500 {lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 -120 0 0 {name=MN2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1320 -120 1320 -90 {lab=vssa}
+N 1320 -90 1320 500 {lab=vssa}
+N 1280 -280 1260 -280 {lab=okp}
+N 1260 -280 1260 -200 {lab=okp}
+N 1260 -200 1260 -120 {lab=okp}
+N 1260 -120 1280 -120 {lab=okp}
+N 1320 -250 1320 -200 {lab=okn}
+N 1320 -200 1320 -150 {lab=okn}
+N 1320 -200 1460 -200 {lab=okn}
+C {lab_wire.sym} 1390 -200 0 0 {name=l12 lab=okn}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1500 -280 0 0 {name=MP3 l=0.4u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1520 -280 1520 -310 {lab=vdda}
+N 1520 -310 1520 -500 {lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1500 -120 0 0 {name=MN3 l=0.45u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1520 -120 1520 -90 {lab=vssa}
+N 1520 -90 1520 500 {lab=vssa}
+N 1480 -280 1460 -280 {lab=okn}
+N 1460 -280 1460 -200 {lab=okn}
+N 1460 -200 1460 -120 {lab=okn}
+N 1460 -120 1480 -120 {lab=okn}
+N 1520 -250 1520 -200 {lab=ok}
+N 1520 -200 1520 -150 {lab=ok}
+N 1520 -200 1640 -200 {lab=ok}
+N 1640 -200 1720 -200 {lab=ok}
+T {first inverter strong, so that} 1020 -40 0 0 0.2 0.2 {}
+T {okp never hangs on a weak device} 1020 -25 0 0 0.2 0.2 {}
+T {en driver, ten shifters} 1420 -40 0 0 0.2 0.2 {}
+C {capa.sym} 1640 -140 0 0 {name=Cw1 m=1 value=50f footprint=1206 device="ceramic capacitor"}
+N 1640 -200 1640 -170 {lab=ok}
+N 1640 -110 1640 500 {lab=vssa}
+T {estimated wire load,} 1655 -120 0 0 0.2 0.2 {}
+T {en line} 1655 -108 0 0 0.2 0.2 {}
+C {capa.sym} 860 -280 0 0 {name=Cw2 m=1 value=2f footprint=1206 device="ceramic capacitor"}
+N 860 -340 860 -310 {lab=sense}
+C {lab_pin.sym} 860 -250 3 0 {name=l13 lab=vssa}
+T {estimated wire load} 875 -260 0 0 0.2 0.2 {}

@@ -4,8 +4,8 @@ Readout core layout
 The readout core is one flat Magic cell, ``readout``: the readout regulator
 (``we_reg``), its pass device (``pass_read``) and the output mirror. It is drawn by
 ``layout/readout.tcl`` from a device table at the top of the script, which holds each
-device's W, L, fingers and nets as in ``cells/we_reg.tcl``, ``cells/pass_read.tcl`` and
-``cells/mirror.tcl``. ``make layout`` runs the script and writes
+device's W, L, fingers and nets as in the schematics ``cells/we_reg.sch``,
+``cells/pass_read.sch`` and ``cells/mirror.sch``. ``make layout`` runs the script and writes
 ``build/gds/readout.gds`` (and ``build/layout/readout.mag``). The schematic of the same
 cell is ``cells/readout.sch``, netlisted to ``build/cells/readout.spice``.
 

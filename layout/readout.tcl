@@ -3,7 +3,7 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc layout/readout.tcl
 
 # device table
-# W and L in um, fingers as in cells/we_reg.tcl, cells/pass_read.tcl and cells/mirror.tcl;
+# W and L in um, fingers as in the schematics cells/we_reg.sch, cells/pass_read.sch and cells/mirror.sch;
 # nets are those of the readout cell (the mirror's own pd inverter output is mpdb)
 set devices {
     MIB   pmos   4    4    1   ib     ib     vdda   vdda

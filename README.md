@@ -126,7 +126,7 @@ draws 2.8 nA from vdda at tt and 15.7 nA at ff.
 
 | Folder | Contents |
 |---|---|
-| cells/ | leaf cells: device lists (NAME.tcl), the xschem schematics and symbols typed out from them by scripts/schematic.tcl, netlisted by make into build/cells |
+| cells/ | leaf cells as xschem schematics and symbols, netlisted by make into build/cells |
 | channel.spice | hand-written channel top |
 | rtl/ | sequencer (SystemVerilog) |
 | benches/ | ngspice benches, the electrode model, the sequencer's d_cosim wrapper; benches/cells holds block benches |
