@@ -6,7 +6,7 @@ NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CONFIG := signoff/maumuxstat.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist channel test unit signoff layout rules crossings channel-change sink-noise
+.PHONY: all netlist channel model sequencer flow test unit signoff layout rules crossings channel-change sink-noise
 all: netlist
 	signoff sim $(CONFIG) linearity --corner tt
 
@@ -49,6 +49,18 @@ build/rtl/timescale.f:
 
 channel: netlist
 	signoff sim $(CONFIG) channel --corner tt
+
+# the model against the transistors at 55 nA, at typical
+model: netlist layout
+	signoff sim $(CONFIG) model --corner tt
+
+# the sequencer's self-checking bench and reset test around the model, in Icarus
+sequencer:
+	tclsh tb/run.tcl
+
+# the sequencer through the stock OpenROAD flow, timed at the slow and fast corners
+flow:
+	tclsh flow/run.tcl
 
 unit:
 	tclsh tests/all.tcl

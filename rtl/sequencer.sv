@@ -1,13 +1,8 @@
-// maumuxstat sequencer
-//
 // The sequencer selects one of three working electrodes, wakes and powers down the
-// analog channel, and measures the converter by reciprocal counting: it counts clk
-// cycles over 2^gate_log2 converter periods. Channel changes are break-before-make at
-// each electrode with one clk cycle between steps, and every change or wake is followed
-// by the programmed settle time with valid low, the readout sink enabled and the
-// converter held in reset, so it never has to follow the recharge current. The settle
-// time is settle units of 64 x 16^settle_unit clk cycles, so that it also covers a first
-// power-up with empty double layers at 10 MHz.
+// analog channel, and measures the converter by counting clk cycles over 2^gate_log2
+// converter periods. Every channel change is break-before-make at each electrode, and
+// after a change or a wake valid stays low for the programmed settle time of settle units
+// of 64 x 16^settle_unit clk cycles, with the converter in reset and the readout sink on.
 
 module sequencer (
     input  logic        clk,
@@ -58,6 +53,7 @@ module sequencer (
     logic [23:0] idle;
     logic [15:0] periods;
     logic        armed;
+    logic        skipped;
 
     // converter period counter, clocked by the converter pulse
     logic [2:0] gray_fast;
@@ -125,6 +121,7 @@ module sequencer (
             idle        <= '0;
             periods     <= '0;
             armed       <= 1'b0;
+            skipped     <= 1'b0;
             cycles      <= '0;
             result_chan <= 2'd0;
             valid       <= 1'b0;
@@ -208,8 +205,6 @@ module sequencer (
 
                 // reciprocal count from the first period boundary
                 MEASURE: begin
-                    if (steps > 3'd3) overrange <= 1'b1;
-
                     if (idle == CYCLES_MAX) begin
                         timeout <= 1'b1;
                         armed   <= 1'b0;
@@ -221,39 +216,43 @@ module sequencer (
                     if (!armed) begin
                         if (steps != 3'd0) begin
                             armed   <= 1'b1;
+                            skipped <= 1'b0;
                             count   <= '0;
                             periods <= '0;
                         end
                     end else begin
                         if (count != CYCLES_MAX) count <= count + 1'b1;
-                        if (steps != 3'd0) begin
-                            if (periods + steps >= gate_periods) begin
-                                cycles      <= (count != CYCLES_MAX) ? count + 1'b1 : count;
-                                result_chan <= current;
-                                valid       <= 1'b1;
-                                timeout     <= 1'b0;
-                                count       <= '0;
-                                periods     <= periods + steps - gate_periods;
-                                if (scan) begin
-                                    target <= next_channel(current);
-                                    valid  <= 1'b0;
-                                    sink   <= 1'b1;
-                                    state  <= CHANGE_HOLD;
-                                end
-                            end else begin
-                                periods <= periods + steps;
+                        if (steps > 3'd3) skipped <= 1'b1;
+
+                        // A saturated count or a Gray step the synchroniser may have
+                        // aliased flags this reading alone; the next gate starts clean.
+                        if (steps != 3'd0 && periods + steps >= gate_periods) begin
+                            cycles      <= (count != CYCLES_MAX) ? count + 1'b1 : count;
+                            overrange   <= skipped || steps > 3'd3 || count == CYCLES_MAX;
+                            result_chan <= current;
+                            valid       <= 1'b1;
+                            timeout     <= 1'b0;
+                            skipped     <= 1'b0;
+                            count       <= '0;
+                            periods     <= periods + steps - gate_periods;
+                            if (scan) begin
+                                target <= next_channel(current);
+                                sink   <= 1'b1;
+                                state  <= CHANGE_HOLD;
                             end
+                        end else begin
+                            periods <= periods + steps;
                         end
                     end
 
                     if (pd_req) begin
-                        valid <= 1'b0;
                         state <= DOWN_OPEN;
                     end else if (!scan && requested != current) begin
-                        target <= requested;
-                        valid  <= 1'b0;
-                        sink   <= 1'b1;
-                        state  <= CHANGE_HOLD;
+                        target    <= requested;
+                        valid     <= 1'b0;
+                        overrange <= 1'b0;
+                        sink      <= 1'b1;
+                        state     <= CHANGE_HOLD;
                     end
                 end
 
@@ -270,10 +269,11 @@ module sequencer (
                 sel   <= 3'b000;
                 hold  <= 3'b000;
                 park  <= 1'b0;
-                run   <= 1'b0;
-                sink  <= 1'b0;
-                valid <= 1'b0;
-                state <= DOWN_OPEN;
+                run       <= 1'b0;
+                sink      <= 1'b0;
+                valid     <= 1'b0;
+                overrange <= 1'b0;
+                state     <= DOWN_OPEN;
             end
         end
     end

@@ -19,7 +19,7 @@ proc figures::read_values {path {who figures}} {
         set line [string trim $line]
         if {$line eq ""} continue
         if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)$} $line -> name value]
-            || ![string is double -strict $value]} {
+            || ![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
             close $channel
             error "$who: unreadable line '$line' in $path"
         }

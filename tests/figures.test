@@ -94,6 +94,10 @@ test read-garbled {a garbled line fails} -body {
     figures::main bias [file join $cases figures_garbled.dat]
 } -returnCodes error -match glob -result {figures: unreadable line*}
 
+test read-nan {a measurement that ngspice left not a number fails} -body {
+    figures::main bias [file join $cases figures_nan.dat]
+} -returnCodes error -match glob -result {figures: unreadable line*}
+
 test read-incomplete {a missing measurement fails} -body {
     figures::main channel [file join $cases figures_bias.dat]
 } -returnCodes error -match glob -result {figures: measurement * is missing}
