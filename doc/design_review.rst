@@ -75,13 +75,14 @@ built yet names the bench that will cover it and stands in ``signoff/pending``.
      - The converter is held in reset and valid stays low for the programmed settle time
        after wake and after every channel change, the converter count is a 3-bit Gray code
        with overrange, and count_start_us is the first period that reaches the counter.
-     - wake_count row, taken from ``valid`` with a gate of one period; sequencer bench (not
-       built yet)
+     - wake_count row, taken from ``valid`` with a gate of one period; sequencer bench
+       cases wake and overrange (``tb/sequencer_tb.sv``), sequencer_bench row
    * - 8
      - cycles[23:0] overflows at 110 MOhm for gate_log2 of 14 or more at 1 MHz.
      - moderate
      - cycles saturates and timeout rises.
-     - sequencer bench (not built yet)
+     - sequencer bench cases saturation (110 MOhm, gate_log2 14, 1 MHz) and timeout,
+       sequencer_bench row
    * - 9
      - A fixed cascode bias has almost no window from 5.5 nA to the 24 to 50 uA wake
        recharge at ss, 0 C.
@@ -117,7 +118,8 @@ built yet names the bench that will cover it and stands in ``signoff/pending``.
      - The settle time counts units of 64 x 16^settle_unit clk cycles (settle_unit[1:0]),
        so settle_unit = 2 reaches 418 ms at 10 MHz. The datasheet will give a separate
        settle time for first power-up and long power-down.
-     - sequencer bench (not built yet)
+     - sequencer bench, which checks at every result that the programmed settle has passed
+       since the last switch move, with settles of 0 to 4 units of 1024 cycles
    * - 13
      - Bias error and noise are held on the extracted core, but both rows sit in the
        configuration of kind models, which simulates schematics. A drawn core whose
@@ -199,7 +201,7 @@ switch and one clean-clone CI run. The rows below continue the numbering.
      - serious (logic)
      - valid held with result_chan in scan mode, overrange per reading, saturation raises
        overrange.
-     - sequencer bench (not built yet)
+     - sequencer bench cases scan, overrange and saturation, sequencer_bench row
    * - 20
      - The planned bias fault, the sense bus tied to the force bus, moves the bias by only
        about 1 mV.
@@ -211,4 +213,5 @@ switch and one clean-clone CI run. The rows below continue the numbering.
        which does not read as a schematic.
      - moderate (style)
      - Cells drawn as schematics in signal-flow order, and the writer retired.
-     - not done yet, listed in ``signoff/pending``
+     - the schematics in ``cells/``, read at the next review; every netlist was compared
+       equal, line for line, with the one the writer's schematic gave

@@ -48,8 +48,9 @@ proc model::model_frequency {log} {
     return $frequency
 }
 
-# a deck from the project's decks, with the corner's header and netlist in front
-proc model::deck {name} {
+# a deck from the project's decks, with the corner's header and netlist in front, and
+# parameters that the bench has measured
+proc model::deck {name {parameters {}}} {
     variable root
     global env
     set channel [open [file join $root benches model $name.sp] r]
@@ -61,14 +62,17 @@ proc model::deck {name} {
     puts $out [lindex $lines 0]
     puts $out ".include $env(SIGNOFF_HEADER)"
     puts $out ".include $env(SIGNOFF_NETLIST)"
+    dict for {parameter value} $parameters {
+        puts $out ".param $parameter=$value"
+    }
     puts -nonewline $out $body
     close $out
     return $path
 }
 
-proc model::spice {name} {
+proc model::spice {name {parameters {}}} {
     global env
-    set deck [deck $name]
+    set deck [deck $name $parameters]
     file delete -force [file join $env(SIGNOFF_DIR) $name.dat]
     if {[catch {exec ngspice -b $deck >& [file join $env(SIGNOFF_DIR) $name.log]}]} {
         error "model: ngspice failed on $name, see $name.log"
@@ -119,7 +123,8 @@ proc model::main {} {
     set cint [expr {$charge / $trip + $c_mirror}]
 
     # transistors, then the model, at 55 nA
-    lassign [figures::need [spice channel] f_channel] f_channel
+    set window [expr {10e-6 + 2.0 * 3.2 * $period_low}]
+    lassign [figures::need [spice channel [dict create tstop $window]] f_channel] f_channel
     set vvp [file join $env(SIGNOFF_DIR) model.vvp]
     exec iverilog -g2012 -o $vvp [file join $root model channel_model.sv] \
         [file join $root tb model_tb.sv]
