@@ -1,7 +1,7 @@
 # Sequencer bench and reset test in Icarus, around the channel model
 #
-# Each run prints its own checks and failures. The saturation and timeout cases each need
-# 2^24 clk cycles, so they run as processes of their own beside the others.
+# Each run prints its own figures. The saturation and timeout cases each need 2^24 clk
+# cycles, so they run as processes of their own beside the others.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 if {[info exists env(SIGNOFF_DIR)]} {
@@ -17,17 +17,14 @@ set channel [open $units w]
 puts $channel "+timescale+1ns/1ps"
 close $channel
 
-set sources [list [file join $root rtl sequencer.sv] [file join $root model channel_model.sv]]
-foreach bench {sequencer_tb sequencer_reset_tb} {
-    exec iverilog -g2012 -c $units -o [file join $out $bench.vvp] {*}$sources \
-        [file join $root tb $bench.sv] 2>@ stderr
-}
+set bench [file join $out sequencer_tb.vvp]
+exec iverilog -g2012 -c $units -o $bench [file join $root rtl sequencer.sv] \
+    [file join $root model channel_model.sv] [file join $root tb sequencer_tb.sv] 2>@ stderr
 
 set runs {}
-foreach case {logic saturation timeout} {
-    dict set runs $case [open "|vvp -n [file join $out sequencer_tb.vvp] +case=$case 2>@1" r]
+foreach case {reset logic saturation timeout} {
+    dict set runs $case [open "|vvp -n $bench +case=$case 2>@1" r]
 }
-dict set runs reset [open "|vvp -n [file join $out sequencer_reset_tb.vvp] 2>@1" r]
 
 set status 0
 dict for {name pipe} $runs {

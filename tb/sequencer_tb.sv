@@ -362,6 +362,43 @@ module sequencer_tb;
         check_reading(2, "after the converter restarts");
     endtask
 
+    // Reset test: every output known from the end of reset through wake and two readings,
+    // each unknown bit counted once
+    int unknown = 0;
+
+    task automatic case_reset();
+        logic [40:0] seen;
+        logic valid_before;
+        int readings;
+        seen = '0;
+        readings = 0;
+        valid_before = 1'b0;
+        cycles_pass(5);
+        @(negedge clk);
+        check_known(seen);
+        rst_n = 1'b1;
+        pd_req = 1'b0;
+        repeat (settle_cycles() + 1000) begin
+            @(negedge clk);
+            check_known(seen);
+            if (valid && !valid_before) readings++;
+            valid_before = valid;
+        end
+        if (readings == 0) $fatal(1, "reset test: no reading after reset");
+    endtask
+
+    task automatic check_known(inout logic [40:0] seen);
+        logic [40:0] outputs;
+        outputs = {sel, hold, park, on, run, sink, cycles, result_chan, valid, busy, timeout, overrange};
+        for (int i = 0; i < 41; i++) begin
+            if ($isunknown(outputs[i]) && !seen[i]) begin
+                seen[i] = 1'b1;
+                unknown++;
+                $display("unknown output bit %0d at cycle %0d", i, cycle);
+            end
+        end
+    endtask
+
     // a reading at the fastest clk
     task automatic case_fast_clock();
         clk_ns = 100.0;
@@ -380,6 +417,11 @@ module sequencer_tb;
 
         // from unknown to low at power-up, which the converter's counter needs as an edge
         #1 rst_n = 1'b0;
+        if (only == "reset") begin
+            case_reset();
+            $display("unknown_outputs = %0d", unknown);
+            $finish;
+        end
         cycles_pass(5);
         rst_n = 1'b1;
         cycles_pass(5);
