@@ -6,7 +6,7 @@ NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CONFIG := signoff/maumuxstat.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist channel model sequencer flow test unit signoff layout rules crossings channel-change sink-noise
+.PHONY: all netlist channel model sequencer flow test unit signoff layout rules crossings channel-change sink-noise model-records plots
 all: netlist
 	signoff sim $(CONFIG) linearity --corner tt
 
@@ -114,3 +114,24 @@ channel-change: netlist layout
 sink-noise: netlist layout
 	signoff sim $(CONFIG) sink_noise --corner tt --at sink=0,1 --out build/sinknoise/run -j 2; \
 	status=$$?; git describe --always --dirty > build/sinknoise/commit; exit $$status
+
+# Transfer curve and reading resolution of the real-number model at tt, outside CI. The
+# results are recorded in doc/model_records.rst.
+model-records: netlist layout
+	rm -rf build/records
+	mkdir -p build/records
+	git describe --always --dirty > build/records/commit
+	signoff sim $(CONFIG) model --corner tt -j 2 --out build/records/params
+	tclsh scripts/records.tcl build/records/params/spec/model/tt/command.log build/records
+
+# Datasheet plots from one run of each bench at tt, outside CI; needs gnuplot-nox. The
+# wake bench goes first, so that the other four run beside it on the second core.
+PLOT_BENCHES := wake linearity loops channel_change noise
+
+plots: netlist layout model-records
+	rm -rf build/plots
+	mkdir -p build/plots
+	git describe --always --dirty > build/plots/commit
+	printf '%s\n' $(PLOT_BENCHES) | xargs -P 2 -I{} sh -c 'signoff sim $(CONFIG) {} --corner tt \
+	    -j 1 --out build/plots/{} >build/plots/{}.log 2>&1 || { cat build/plots/{}.log; exit 1; }'
+	tclsh scripts/plots.tcl

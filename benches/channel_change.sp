@@ -70,5 +70,8 @@ else
   let settled = change_at
 end
 print change_at cell_before cell_final ratio_end settled > channel_change.dat
+set wr_singlescale
+set wr_vecnames
+wrdata channel_change_trace.dat recharge reading
 .endc
 .end

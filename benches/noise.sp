@@ -24,5 +24,9 @@ noise v(xch.xcore.cint) icell dec 20 0.01 1
 setplot noise2
 let noise_pa = inoise_total*1e12
 echo "noise_pa = $&noise_pa"
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_spectrum.dat inoise_spectrum
 .endc
 .end

@@ -72,5 +72,8 @@ foreach pad 1 2 3
 end
 
 print wake_at count_at settle1 settle2 settle3 active_a pd_a > wake.dat
+set wr_singlescale
+set wr_vecnames
+wrdata wake_trace.dat bias1 bias2 bias3 v(valid)
 .endc
 .end

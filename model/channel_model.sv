@@ -125,14 +125,17 @@ module channel_model (
         return tau_of(j, mode) * $ln((vdl[j] - v_final) / (v_goal - v_final));
     endfunction
 
+    // a bench changes an electrode or settles the double layers through these tasks,
+    // which wake the event loop
+    int unsigned edits = 0;
+
     // a bench may start each double layer settled in its present connection
     task automatic settle();
         for (int j = 1; j <= 3; j++)
             if (mode_of(j) != OPEN) vdl[j] = final_of(j, mode_of(j));
+        t_then = now_s();
+        edits++;
     endtask
-
-    // a bench changes an electrode through this task, which wakes the event loop
-    int unsigned edits = 0;
 
     task automatic set_rw(input int j, input real resistance);
         rw[j] = resistance;

@@ -1,5 +1,5 @@
-// Converter frequency of the model with WE1 on the readout, for the model bench and the
-// transfer curve
+// Converter frequency and cell current of the model with WE1 on the readout, for the
+// model bench and the transfer curve
 
 `timescale 1ns / 1fs
 
@@ -28,6 +28,7 @@ module model_tb;
         if (count <= 4) edges[count] = $realtime * 1.0e-9;
         count++;
         if (count == 5) begin
+            $display("cell_a = %.9e", model.vdl[1] / model.rw[1]);
             $display("f_model_hz = %.9e", 2.0 / (edges[3] - edges[1]));
             $finish;
         end
