@@ -7,7 +7,7 @@ CONFIG := signoff/maumuxstat.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all netlist channel model sequencer flow test unit signoff layout rules crossings channel-change sink-noise model-records plots
-all: netlist
+all: netlist layout
 	signoff sim $(CONFIG) linearity --corner tt
 
 netlist: $(NETLISTS) build/rtl/sequencer.vvp
@@ -47,7 +47,7 @@ build/rtl/timescale.f:
 	@mkdir -p build/rtl
 	echo '+timescale+1us/1us' > $@
 
-channel: netlist
+channel: netlist layout
 	signoff sim $(CONFIG) channel --corner tt
 
 # the model against the transistors at 55 nA, at typical

@@ -129,18 +129,22 @@ draws 2.8 nA from vdda at tt and 15.7 nA at ff.
 | cells/ | leaf cells as xschem schematics and symbols, netlisted by make into build/cells |
 | channel.spice | hand-written channel top |
 | rtl/ | sequencer (SystemVerilog) |
+| model/ | real-number SystemVerilog model of the channel and the model bench that takes its parameters from block simulations |
+| tb/ | Icarus benches: the sequencer's self-checking bench and reset test around the model, the model's frequency bench, the resolution bench of the model records |
+| flow/ | the sequencer's configuration and script for the stock OpenROAD flow |
 | benches/ | ngspice benches, the electrode model, the sequencer's d_cosim wrapper; benches/cells holds block benches |
-| scripts/ | Tcl measurements (linearity fit, loop gain, bench figures) |
+| scripts/ | Tcl measurements (linearity fit, loop gain, bench figures, model records) and the datasheet plots |
 | layout/ | Magic script of the readout core, the project's own LU.b and wide-metal check, the layout picture script |
 | tests/ | tests of the scripts and the rule check, their cases, planted faults |
 | signoff/ | sign-off configurations of the channel (kind models) and of the drawn core (kind analog), their locked limits, the pending list |
-| doc/ | design review, design-failure notes, bench cost, crossings, channel change, readout layout, rule checks |
+| doc/ | datasheet and its plots, design review, design-failure notes, bench cost, crossings, channel change, model records, readout layout, rule checks |
 
 ## Build and test
 
-The tools are ngspice (45, with d_cosim and Icarus), xschem, Icarus Verilog, Tcl, Magic,
-Netgen and KLayout with its Python module (`$PYTHON_EXE`), with the IHP SG13G2 kit in
-`$PDK_ROOT`. `signoff` is the project's sign-off command, a tool the project needs but does
+The tools are ngspice (45, with d_cosim and Icarus), xschem, Icarus Verilog, Tcl with
+tcllib, Magic, Netgen, KLayout with its Python module (`$PYTHON_EXE`), Yosys and OpenROAD
+with the OpenROAD flow scripts in `$FLOW_HOME`, with the IHP SG13G2 kit in `$PDK_ROOT`.
+gnuplot is needed for the plots alone. `signoff` is the project's sign-off command, a tool the project needs but does
 not contain.
 
 ```
@@ -148,9 +152,14 @@ make            # netlists, then the whole channel at typical with the four test
 make channel    # the multiplexed channel with the sequencer acting, at typical
 make layout     # the readout core's GDS from layout/readout.tcl
 make rules      # the project's own LU.b and wide-metal check on that GDS
+make model      # the real-number model against the transistors at 55 nA, at typical
+make sequencer  # the sequencer's self-checking bench and reset test around the model
+make flow       # the sequencer through the stock OpenROAD flow, slow and fast corners
 make test       # the project's own tests, the rule check, then signoff run on every configuration
 make crossings       # block benches at the crossings of the ranges, outside CI
 make channel-change  # channel change over mismatch samples, outside CI
+make model-records   # transfer curve and resolution on the model, outside CI
+make plots           # the datasheet's curves, outside CI
 ```
 
 `make test` ends with the sign-off verdicts and prints `signoff/pending`, the rows and parts
