@@ -17,7 +17,7 @@ The run
 -------
 
 ``make model-records`` runs the model bench at tt into ``build/records/params``, reads
-the five parameters that it printed, and then runs the two benches of
+the five parameters that it printed, and then runs the model's frequency bench ``tb/model_tb.sv`` and the resolution bench
 ``tb/records_tb.sv`` in Icarus through ``scripts/records.tcl``. A missing or unreadable
 parameter stops the target. The raw results go to ``build/records/``:
 
@@ -41,11 +41,8 @@ parameter stops the target. The raw results go to ``build/records/``:
      - ``git describe --always --dirty`` of the tree at the start of the run
 
 The figures below come from the run of ``make model-records`` started on 2026-12-25 at
-05:09 UTC on eef42fc (``build/records/commit`` reads eef42fc-dirty). Besides the records
-script, bench and tests themselves, the working tree differed only in the wake, noise and
-channel-change decks and in a plotting script and its tests, none of which enters these
-figures. The run took 8.0 minutes of wall time on two cores, 2.0 minutes of it in the
-model bench.
+05:20 UTC on commit b966f40, with a clean working tree. It took 7.5 minutes of wall time
+on two cores, 1.9 minutes of it in the model bench.
 
 The model bench simulated the mirror and the converter from their schematics at tt
 (3.3 V, 27 C, nominal sample) and printed these parameters:
@@ -73,12 +70,10 @@ The model bench simulated the mirror and the converter from their schematics at 
      - Converter periods at 55 and 550 nA
 
 In the same run the model bench compared the model with the transistor channel (readout
-core extracted from its layout) at 55 nA, WE1 at 10 MOhm, and found 9.84991 kHz against
-9.83667 kHz, 0.135 % apart. Our transfer bench at 10 MOhm gives 9849.858 Hz, 5.3 ppm
-below the model bench's own run of the model. Of that, 4.1 ppm is the rounding of the
-parameters to the six digits that the bench prints. The other 1.2 ppm comes from the
-model bench settling WE1's double layer in the same step as the converter starts, which
-the model then discharges for 1 ns in the open mode. Our benches settle it one step later.
+core extracted from its layout) at 55 nA, WE1 at 10 MOhm, and found 9.8499 kHz against
+9.83667 kHz, 0.134 % apart. Our transfer run at 10 MOhm gives 9849.858 Hz, 4.3 ppm below
+the model bench's own run of the model, which is the rounding of the parameters to the
+six digits that the bench prints.
 
 Transfer curve
 --------------

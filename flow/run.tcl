@@ -13,7 +13,8 @@ if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
 } else {
     set work [file normalize [file join $flow .. build flow]]
 }
-set cores [expr {[info exists env(NUM_CORES)] && $env(NUM_CORES) ne "" ? $env(NUM_CORES) : 2}]
+# one core unless NUM_CORES says otherwise, since signoff runs other benches beside it
+set cores [expr {[info exists env(NUM_CORES)] && $env(NUM_CORES) ne "" ? $env(NUM_CORES) : 1}]
 if {![string is digit -strict $cores] || $cores < 1} {
     fail "NUM_CORES is '$cores'"
 }

@@ -206,8 +206,9 @@ proc records::compile {out} {
     set model [file join $root model channel_model.sv]
     exec iverilog -g2012 -c $units -o [file join $out model_tb.vvp] $model \
         [file join $root tb model_tb.sv] 2>@ stderr
-    exec iverilog -g2012 -c $units -o [file join $out records_resolution_tb.vvp] \
-        [file join $root rtl sequencer.sv] $model [file join $root tb records_tb.sv] 2>@ stderr
+    exec iverilog -g2012 -c $units -I [file join $root tb] \
+        -o [file join $out records_resolution_tb.vvp] [file join $root rtl sequencer.sv] $model \
+        [file join $root tb records_tb.sv] 2>@ stderr
 }
 
 proc records::transfer_runs {out parameters currents} {

@@ -7,23 +7,13 @@ module records_resolution_tb;
     logic       clk = 1'b0;
     logic       rst_n;
     logic       pd_req = 1'b1;
+    logic [1:0] chan = 2'd0;
+    logic       scan = 1'b0;
     logic [3:0] gate_log2 = 4'd0;
+    logic [7:0] settle = 8'd1;
+    logic [1:0] settle_unit = 2'd0;
 
-    wire  [2:0]  sel, hold;
-    wire         park, on, run, sink;
-    logic [23:0] cycles;
-    logic [1:0]  result_chan;
-    logic        valid, busy, timeout, overrange;
-    wire         fout;
-
-    sequencer dut (
-        .clk, .rst_n, .pd_req, .chan(2'd0), .scan(1'b0), .gate_log2,
-        .settle(8'd1), .settle_unit(2'd0), .fpulse(fout),
-        .sel, .hold, .park, .on, .run, .sink,
-        .cycles, .result_chan, .valid, .busy, .timeout, .overrange
-    );
-
-    channel_model model (.sel, .hold, .park, .on, .run, .sink, .fout);
+    `include "harness.svh"
 
     real clk_ns = 1000.0;
     int  readings = 8;

@@ -1,7 +1,7 @@
 # Sequencer bench and reset test in Icarus, around the channel model
 #
-# Each run prints its own figures. The saturation and timeout cases each need 2^24 clk
-# cycles, so they run as processes of their own beside the others.
+# Each case runs in a vvp run of its own and prints its own figures. The saturation and
+# timeout cases each need 2^24 clk cycles, about two minutes each.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 if {[info exists env(SIGNOFF_DIR)]} {
@@ -18,19 +18,17 @@ puts $channel "+timescale+1ns/1ps"
 close $channel
 
 set bench [file join $out sequencer_tb.vvp]
-exec iverilog -g2012 -c $units -o $bench [file join $root rtl sequencer.sv] \
-    [file join $root model channel_model.sv] [file join $root tb sequencer_tb.sv] 2>@ stderr
+exec iverilog -g2012 -c $units -I [file join $root tb] -o $bench \
+    [file join $root rtl sequencer.sv] [file join $root model channel_model.sv] \
+    [file join $root tb sequencer_tb.sv] 2>@ stderr
 
-set runs {}
-foreach case {reset logic saturation timeout} {
-    dict set runs $case [open "|vvp -n $bench +case=$case 2>@1" r]
-}
-
+# one run after another, since signoff runs other benches beside this one
 set status 0
-dict for {name pipe} $runs {
+foreach case {reset logic saturation timeout} {
+    set pipe [open "|vvp -n $bench +case=$case 2>@1" r]
     set text [read $pipe]
     if {[catch {close $pipe} message]} {
-        puts "sequencer bench: run $name failed: $message"
+        puts "sequencer bench: run $case failed: $message"
         set status 1
     }
     foreach line [split [string trimright $text] \n] {

@@ -14,21 +14,7 @@ module sequencer_tb;
     logic [7:0] settle = 8'd3;
     logic [1:0] settle_unit = 2'd1;
 
-    // sequencer outputs
-    wire  [2:0]  sel, hold;
-    wire         park, on, run, sink;
-    logic [23:0] cycles;
-    logic [1:0]  result_chan;
-    logic        valid, busy, timeout, overrange;
-    wire         fout;
-
-    sequencer dut (
-        .clk, .rst_n, .pd_req, .chan, .scan, .gate_log2, .settle, .settle_unit,
-        .fpulse(fout), .sel, .hold, .park, .on, .run, .sink,
-        .cycles, .result_chan, .valid, .busy, .timeout, .overrange
-    );
-
-    channel_model model (.sel, .hold, .park, .on, .run, .sink, .fout);
+    `include "harness.svh"
 
     // clock, 1 MHz unless a case sets another period
     real clk_ns = 1000.0;
