@@ -1,17 +1,26 @@
 Bench cost
 ==========
 
-The clean-clone ``.ci/run`` of commit cd31fa3 took 1127 s of wall time on 8 cores, with
+The clean-clone ``.ci/run`` of commit 5dfe0fb took 2143 s of wall time on 8 cores, with
 the project's own tests, the rule check and the two ``signoff run`` calls, and nothing
-else ran on the machine. The table gives each run's wall time in seconds, taken from the
-run folders of that CI run (the time between the deck being written and its log being
-closed). Up to eight runs shared the cores, so a run alone is faster. Each ngspice run
-uses one thread. The readout core is simulated from its extracted layout in every bench
-of the channel. The earlier CI run of 1c7c104 took 1622 s with one more wake simulation running beside
-it. Since then no bias run at ff goes through ngspice's transient fallback (failure note
-on the bias operating point at ff), and the wake bench at ss no longer simulates
-hundreds of microseconds of ringing after wake (failure note on the wake ringing at ss).
-The causes of the other changes in run time were not measured.
+else ran on the machine. Its spec group took 1646 s, set by the wake bench at ss, and its
+faults group 464 s, set by the hold-reference fault, which reruns the 90 bias samples on
+the two cores that signoff gives each of the three faults. The table gives each run's
+wall time in seconds, taken from the run folders of that CI run (the time between the
+deck or command being written and its log being closed). Up to eight runs shared the
+cores, so a run alone is faster. Each ngspice run, the sequencer's vvp runs and the flow
+use one thread each. The readout core is simulated from its extracted layout in every
+bench of the channel.
+
+The machine of this run is slower than the one of the earlier runs. Benches that did not
+change since the clean-clone run of cd31fa3 (1127 s in all) took 1.6 to 2.8 times as
+long here: vddd_ok 48 / 36 / 37 s against 17 / 19 / 19 s, linearity 368 / 757 / 431 s
+against 206 / 341 / 227 s, channel 482 / 756 / 476 s against 261 / 434 / 278 s and
+wake 1155 / 1487 / 1013 s against 571 / 934 / 593 s. A first clean-clone run on this
+machine, of commit 8aee6a4, took 2428 s, with the flow on two cores and the sequencer's
+cases as three processes at once beside signoff's eight runs; 5dfe0fb runs them on one
+core each. We did not run the CI on the machine of the earlier runs, so its wall time
+there is an estimate: at the ratios above, about 20 to 22 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -24,87 +33,104 @@ The causes of the other changes in run time were not measured.
      - Budget a run
    * - bias (op, 30 samples)
      - 30
-     - 8.5 at most, 162 in all
-     - 10.0 at most, 249 in all
-     - 6.0 at most, 139 in all
+     - 14 at most, 346 in all
+     - 24 at most, 484 in all
+     - 13 at most, 295 in all
      - 20
    * - noise
      - 1
-     - 6
+     - 14
+     - 16
      - 10
-     - 5
      - 60
    * - loops
      - 1
-     - 131
-     - 201
-     - 104
+     - 257
+     - 374
+     - 208
      - 60
    * - ota_margin
      - 1
-     - 7
+     - 10
+     - 20
      - 12
-     - 5
      - 60
    * - linearity (four currents)
      - 1
-     - 206
-     - 341
-     - 227
+     - 368
+     - 757
+     - 431
      - 600
    * - channel
      - 1
-     - 261
-     - 434
-     - 278
+     - 482
+     - 756
+     - 476
      - 900
    * - wake
      - 1
-     - 571
-     - 934
-     - 593
+     - 1155
+     - 1487
+     - 1013
      - 900
+   * - model (block benches, channel at 55 nA, model)
+     - 1
+     - 115
+     - 183
+     - 138
+     - none set
    * - powerup
      - 1
-     - 161
-     - 167
-     - 153
+     - 262
+     - 308
+     - 272
      - none set
    * - channel_change (275 nA, tt only)
      - 1
-     - 49
+     - 115
      - not run
      - not run
      - none set
    * - converter (three currents)
      - 3
-     - 5 at most
-     - 5 at most
-     - 5 at most
+     - 8 at most
+     - 7 at most
+     - 8 at most
      - none set
    * - vddd_ok
      - 1
-     - 17
-     - 19
-     - 19
+     - 48
+     - 36
+     - 37
      - none set
    * - switches
      - 1
-     - under 1
-     - under 1
-     - under 1
+     - under 2
+     - under 2
+     - under 2
+     - none set
+   * - sequencer (Icarus, no corner)
+     - 1
+     - 406
+     -
+     -
+     - none set
+   * - flow (OpenROAD, one core, no corner)
+     - 1
+     - 362
+     -
+     -
      - none set
 
-Two benches are over their budget.
+Three benches are over their budget.
 
-- The loops bench takes 1.7 to 3.4 minutes against 1. It runs 24 AC sweeps from 0.1 Hz
+- The loops bench takes 3.5 to 6.2 minutes against 1. It runs 24 AC sweeps from 0.1 Hz
   to 100 MHz at 20 points a decade, and ngspice solves the operating point again before
   each sweep. Each of those operating points takes about 1300 Newton iterations of gmin
-  stepping for the channel with its extracted core (about 4 s at tt, measured with
-  ``rusage`` on a copy of the deck), while the sweep itself costs well under a second.
-  Neither a fixed set of options nor the circuit was changed for it yet.
-- The wake bench at ss takes 15.6 minutes against 15. It simulates 10 ms of power-down on
-  a 1 us step and then the converter at the wake recharge. Its time-out is 30 minutes so
-  that it ends with figures.
-
-Neither is trimmed yet.
+  stepping for the channel with its extracted core. A scratch copy of a bias deck with a
+  1 TOhm shunt on every node of every cell still needed 1266 iterations (a scratch run, not committed), so no floating
+  node is the cause. Not trimmed yet.
+- The wake bench takes 17 to 25 minutes against 15. It simulates 10 ms of power-down on
+  a 1 us step and then the converter at the wake recharge. Its time-out is 30 minutes.
+  Not trimmed yet.
+- The linearity bench takes 12.6 minutes at ss against 10.

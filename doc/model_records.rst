@@ -150,7 +150,7 @@ A selection of the points:
 Over the four test currents alone the same fit gives a slope of 178.609 Hz/nA, an offset
 of 3.551 Hz and a worst deviation of 0.245 % of reading, at 550 nA, against the 1 % of
 the linearity row. The transistor linearity bench gives 0.226 % at tt in the clean-clone
-CI run of cd31fa3 (README, Results).
+CI run of 5dfe0fb (README, Results).
 
 .. list-table::
    :header-rows: 1

@@ -23,14 +23,16 @@ sg13g2_stdcell logic on 1.2 V, from 0 to 70 C.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit cd31fa3, which ended
-SIGNOFF OPEN for the channel and SIGNOFF PASS for the drawn core. The readout core
-(regulator, pass device and mirror) is simulated from its extracted layout, every other
-cell from its xschem schematic with estimated wire loads. The bias row is the mean and 3
-sigma of 30 fixed-seed mismatch samples at each corner; every other row is the nominal
-sample. Every transistor row of the specification is met at every corner it names. What
-`signoff run` leaves open are the rows of the model, the sequencer's own bench and its
-flow, which are not built yet and stand in `signoff/pending`.
+Every figure below comes from the clean-clone `.ci/run` of commit 5dfe0fb, which ended
+SIGNOFF PASS for the channel and for the drawn core. The readout core (regulator, pass
+device and mirror) is simulated from its extracted layout, every other cell from its
+xschem schematic with estimated wire loads. The bias row is the mean and 3 sigma of 30
+fixed-seed mismatch samples at each corner; every other row is the nominal sample. The
+model row compares the real-number model, whose parameters come from block simulations
+at the same corner, with the transistor channel. The sequencer rows come from Icarus and
+from the stock OpenROAD flow, which times its own slow and fast logic corners. The rows
+of the project's own that are not met, and the stretch rows, stand in `signoff/pending`
+and in the datasheet (doc/datasheet.rst).
 
 | Row (limit) | tt | ss | ff | Bench |
 |---|---|---|---|---|
@@ -55,12 +57,21 @@ flow, which are not built yet and stand in `signoff/pending`.
 | Supply detector current with vddd present (own row, 20 nA) | 2.78 nA | 0.12 nA | 15.7 nA | vddd_ok |
 | Supply detector rising trip (own row, 0.7 to 0.95 V) | 0.81 V | 0.85 V | 0.75 V | vddd_ok |
 | Drawn readout core, sensed pad against vwe at 550 nA, extracted (5 mV) | -0.03 mV | -0.01 mV | -0.11 mV | core |
+| Model against transistors at 55 nA (2 %) | 0.134 % | 0.165 % | 0.099 % | model |
+| Sequencer bench around the model, failed checks (0) | 0 of 19,632 | | | sequencer |
+| Sequencer outputs unknown after reset (0) | 0 | | | sequencer |
+| Sequencer setup and hold slack at 10 MHz, worst of slow and fast, 5 % derate (0 ns) | 74.40 and 0.112 ns | | | flow |
+| Sequencer routing violations (0) | 0 | | | flow |
 
 The drawn core is 168.7 um by 159.0 um, clean in the kit's DRC, matched by LVS and clean
 in the project's own LU.b and wide-metal check (doc/readout_layout.rst,
-doc/rule_checks.rst). The planted faults that CI applies to copies, the hold regulator
-taking vref as its reference and one common-centroid finger moved to the other net, fail
-bias_error and LVS.
+doc/rule_checks.rst). CI applies four planted faults to copies of the project, and each
+turns its row from passing to failing: the hold regulator taking vref as its reference
+fails bias_error (-547 to -554 mV), the converter's comparator taking its threshold from
+vwe fails the model row (69 % at every corner, the channel running at 5.83 kHz at tt
+against the model's 9.85 kHz), a hold switch closing one cycle before its force switch
+opens fails the sequencer bench (36 failed checks), and a common-centroid finger moved to
+the other net fails LVS.
 
 In the channel bench the sequencer (in Icarus, through d_cosim) reads WE1 at 1 MOhm from the
 operating point, then changes to WE2 at 2 MOhm and WE3 at 10 MOhm with settle times of 2.6 ms
@@ -71,11 +82,21 @@ nothing.
 Noise is an estimate from .noise at the operating point, with the converter held in reset,
 because ngspice has no periodic noise analysis and its devices are silent in transient.
 
+The model bench measures the mirror's gain, leakage and output capacitance and the
+converter's ramp charge, trip point and dead time in block simulations at the corner it
+runs, then compares the model with the transistor channel at 55 nA. The sequencer bench
+runs the sequencer around the model through wake, every channel change in both
+directions, a request during settle, power-down, scan, a 10 MHz clk, overrange during a
+wake recharge, saturation at 110 MOhm with gate_log2 14, and timeout with the converter
+stopped, and checks break-before-make and the settle time at every switch move.
+
 Outside CI, `make crossings` runs every block bench at five crossings of the ranges
 (doc/crossings.rst), `make channel-change` runs the channel change over the mismatch
-samples with the largest regulator offset difference (doc/channel_change.rst), and
+samples with the largest regulator offset difference (doc/channel_change.rst),
 `make sink-noise` runs the 5.5 nA channel with injected regulator noise
-(doc/sink_noise.rst).
+(doc/sink_noise.rst), `make model-records` runs the transfer curve from 0.55 nA to
+5.5 uA and the resolution against gate_log2 and clk on the model (doc/model_records.rst),
+and `make plots` draws the datasheet's curves.
 
 ## How the channel works
 
