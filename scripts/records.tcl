@@ -68,7 +68,7 @@ proc records::resistance {current} {
 
 proc records::output_value {output name} {
     if {![regexp "(?n)^$name = (\\S+)$" $output -> value]
-        || ![string is double -strict $value]} {
+        || ![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
         error "records: no $name in the bench's output"
     }
     return $value

@@ -78,6 +78,10 @@ test transfer-missing {a run without its frequency fails} -body {
     records::transfer_point $output
 } -returnCodes error -result {records: no f_model_hz in the bench's output}
 
+test transfer-nan {a frequency that is not a number fails} -body {
+    records::transfer_point "cell_a = 5.499871e-08\nf_model_hz = nan"
+} -returnCodes error -result {records: no f_model_hz in the bench's output}
+
 proc readings_of {name wanted} {
     set file [open [file join $::cases $name] r]
     set output [read $file]
