@@ -6,9 +6,8 @@ NETLISTS := $(patsubst cells/%.sch,build/cells/%.spice,$(SCHEMATICS))
 CONFIG := signoff/maumuxstat.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlist channel model sequencer flow test unit signoff layout rules crossings channel-change sink-noise model-records plots
+.PHONY: all netlist linearity channel model sequencer flow test unit signoff layout rules crossings channel-change sink-noise model-records plots
 all: netlist layout
-	signoff sim $(CONFIG) linearity --corner tt
 
 netlist: $(NETLISTS) build/rtl/sequencer.vvp
 
@@ -47,6 +46,9 @@ build/rtl/timescale.f:
 	@mkdir -p build/rtl
 	echo '+timescale+1us/1us' > $@
 
+linearity: netlist layout
+	signoff sim $(CONFIG) linearity --corner tt
+
 channel: netlist layout
 	signoff sim $(CONFIG) channel --corner tt
 
@@ -81,7 +83,7 @@ test: unit rules signoff
 # Block benches at the crossings of the supply, temperature and process ranges, outside
 # CI. The results are recorded in doc/crossings.rst.
 CROSSINGS := ss_0c_3v0,ff_70c_3v0,ff_0c_3v6,ss_bcs,ff_wcs
-CROSSING_BENCHES := bias_dc ca_dc we_reg_ol mirror_dc switches comparator_tran converter ls_up_tran ls_down_tran vddd_ok
+CROSSING_BENCHES := bias_dc ca_dc we_reg_ol sink mirror_dc switches comparator_tran converter ls_up_tran ls_down_tran vddd_ok
 
 crossings: netlist
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) -j 2 --out build/crossings; \
@@ -110,10 +112,14 @@ channel-change: netlist layout
 	git describe --always --dirty > build/channel_change/commit; exit $$status
 
 # Readout sink charge balance at 5.5 nA with injected regulator noise, in both sink
-# states, outside CI. The results are recorded in doc/sink_noise.rst.
+# states, outside CI, each beside a control run without the noise. The results are
+# recorded in doc/sink_noise.rst.
 sink-noise: netlist layout
-	signoff sim $(CONFIG) sink_noise --corner tt --at sink=0,1 --out build/sinknoise/run -j 2; \
-	status=$$?; git describe --always --dirty > build/sinknoise/commit; exit $$status
+	signoff sim $(CONFIG) sink_noise --corner tt --at sink=0,1 --at noise=0,1 --out build/sinknoise/run -j 2; \
+	status=$$?; git describe --always --dirty > build/sinknoise/commit; \
+	tclsh scripts/figures.tcl noise_effect build/sinknoise/run/spec/sink_noise/*/sink_noise.dat \
+	    > build/sinknoise/noise_effect.txt || status=1; \
+	cat build/sinknoise/noise_effect.txt; exit $$status
 
 # Transfer curve and reading resolution of the real-number model at tt, outside CI. The
 # results are recorded in doc/model_records.rst.

@@ -39,8 +39,8 @@ xca vref re ce ib_ca pd_h vdda vssa ca
 xreadout vwe rsense fbus cint sink_h ib_rd pd_h vdda vssa readout
 
 * hold regulator; its sink is allowed whenever the channel is on
-xpasshd gate_hd vdda hbus pass_hold
-xreghd vwe hsense gate_hd hbus on_h ib_hd pd_h vdda vssa we_reg
+xpasshd gate_hd vdda hbus det_hd pass_hold
+xreghd vwe hsense gate_hd hbus on_h det_hd ib_hd pd_h vdda vssa we_reg
 
 * park joins the sense bus to the force bus while no electrode is selected
 xpark sbus fbus park_h park_hb vdda vssa tgate_min

@@ -6,7 +6,10 @@
 
 * arriving electrode: 100 MOhm for 5.5 nA, 10 MOhm for 55 nA, 2 MOhm for 275 nA
 .param rw=100meg tstop=12.1m
-.param change=100u
+.param change=100u step=0
+* WE2 floats from its hold switch opening, 2 us after the request, until its force
+* switch closes 1 us later
+.param arrive={change + 2.4u}
 .csparam rw={rw}
 .csparam tstop={tstop}
 .csparam change={change}
@@ -17,6 +20,7 @@ xlevels vref vwe 0 levels
 iibias vdda ibias 1u
 
 xcell we1 we2 we3 re ce dl1 dl2 dl3 0 electrodes rw1=100meg rw2={rw} rw3=100meg cdl_ce=12u
++ step2={step} step2_at={arrive}
 
 xch we1 we2 we3 re ce vref vwe ibias fout
 + sel1 sel2 sel3 hold1 hold2 hold3 park on run sink vdda 0 vddd channel

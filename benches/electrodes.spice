@@ -1,6 +1,7 @@
 * Three-electrode cell for the benches
 
 .subckt electrodes we1 we2 we3 re ce dl1 dl2 dl3 vssa rw1=1meg rw2=1meg rw3=1meg cdl_ce=12u
++ step2=0 step2_at=1
 
 * working electrodes
 cpad1 we1 vssa 10p
@@ -9,7 +10,10 @@ rw1 we1 dl1 {rw1}
 rs1 dl1 sol 190
 
 cpad2 we2 vssa 10p
-cdl2 we2 dl2 1.2u
+* WE2's double layer can step by step2 at step2_at, as an electrode that arrives
+* away from the readout's level
+cdl2 we2 dx2 1.2u
+vdl2 dx2 dl2 pwl(0 0 {step2_at} 0 {step2_at + 100n} {step2})
 rw2 we2 dl2 {rw2}
 rs2 dl2 sol 190
 

@@ -6,11 +6,13 @@
 .include $ROOT/benches/sink_noise_tones.spice
 
 * sink 1 enables the readout's class-B sink, 0 holds it off as the sequencer does
-* before counting
-.param sink=0 rw=100meg start=5m tstop=45m
+* before counting. noise 0 leaves the injected noise out, for the control run.
+.param sink=0 noise=1 rw=100meg start=5m tstop=45m
+.csparam sink={sink}
 .csparam rw={rw}
 .csparam start={start}
 .csparam tstop={tstop}
+.csparam noise={noise}
 
 * supplies and levels
 vdda vdda 0 {vdd}
@@ -20,7 +22,8 @@ iibias vdda ibias 1u
 
 * regulator noise in series with vwe, and the zero sources that the noise analyses drive
 vwe_input vwe_level vwe_quiet dc 0 ac 0
-xnoise vwe vwe_quiet regulator_noise
+xnoise tones 0 regulator_noise
+enoise vwe vwe_quiet tones 0 {noise}
 vref_input vref_level vref dc 0 ac 0
 
 xcell we1 we2 we3 re ce dl1 dl2 dl3 0 electrodes rw1={rw} rw2=1meg rw3=1meg cdl_ce=12u
@@ -83,7 +86,9 @@ let detector_vsg = v(vdda) - v(xch.xcore.xreadout.gate)
 meas tran detector_vsg_min min detector_vsg from=$&first to=$&last
 
 let rwork = rw
-print first last periods vcell rwork demand_mean demand_rms >> sink_noise.dat
+let sink_on = sink
+let noise_on = noise
+print first last periods vcell rwork demand_mean demand_rms sink_on noise_on >> sink_noise.dat
 print pass_vsg_rest pass_vsg_min detector_vsg_min >> sink_noise.dat
 .endc
 .end

@@ -42,12 +42,14 @@ xseq clk rst_n pd_req low low low
 + sel1 sel2 sel3 hold1 hold2 hold3 park on run sink valid 0 sequencer_cosim start=1
 + handover=30u run_until=10.47m
 
-.tran 20n 12.4m 0 1u
+* The run goes on 3 ms after wake, since WE1's recharge takes about 2.4 ms to fall below
+* 0.1 % of its reading.
+.tran 20n 13.3m 0 1u
 
 .control
 set num_threads=1
 set numdgt=10
-save v(valid) v(we1) v(we2) v(we3) v(re) i(vdda)
+save v(valid) v(we1) v(we2) v(we3) v(re) i(vdda) @c.xcell.cdl1[i] @r.xcell.rw1[i]
 run
 
 let wake_at = 10.305e-3
@@ -65,13 +67,22 @@ foreach pad 1 2 3
   meas tran peak{$pad} max error{$pad} from=10.305m to=12.4m
   let peak = peak{$pad}
   if peak > 1e-3
-    meas tran settle{$pad} when error{$pad}=1e-3 cross=last
+    meas tran settle{$pad} when error{$pad}=1e-3 cross=last to=12.4m
   else
     let settle{$pad} = wake_at
   end
 end
 
+* WE1's double-layer recharge against its reading, the current in rw1 at the end of the run
+let cell = @r.xcell.rw1[i]
+meas tran reading avg cell from=13.28m to=13.3m
+let ratio = abs(@c.xcell.cdl1[i]) / reading
+meas tran ratio_end max ratio from=13.28m to=13.3m
+meas tran recharge_1pct when ratio=1e-2 fall=last
+meas tran recharge_01pct when ratio=1e-3 fall=last
+
 print wake_at count_at settle1 settle2 settle3 active_a pd_a > wake.dat
+print reading ratio_end recharge_1pct recharge_01pct >> wake.dat
 set wr_singlescale
 set wr_vecnames
 wrdata wake_trace.dat bias1 bias2 bias3 v(valid)

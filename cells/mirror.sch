@@ -128,6 +128,7 @@ N -550 260 -550 160 {lab=vssa}
 N -550 160 -660 160 {lab=vssa}
 C {iopin.sym} -460 230 0 1 {name=p1 lab=in}
 C {opin.sym} 1220 260 0 0 {name=p2 lab=out}
+C {iopin.sym} -460 630 0 1 {name=p6 lab=rep}
 C {ipin.sym} -860 80 0 0 {name=p3 lab=pd}
 C {iopin.sym} -860 -100 0 1 {name=p4 lab=vdda}
 C {iopin.sym} -860 260 0 1 {name=p5 lab=vssa}
@@ -242,3 +243,64 @@ C {lab_wire.sym} 1060 0 0 0 {name=l4 lab=in}
 C {lab_wire.sym} 40 70 0 0 {name=l5 lab=x1}
 C {lab_wire.sym} 720 70 0 0 {name=l6 lab=x2}
 C {lab_wire.sym} -460 80 0 0 {name=l7 lab=pdb}
+N -360 320 -280 320 {lab=vdda}
+N -280 320 -210 320 {lab=vdda}
+N -210 320 -90 320 {lab=vdda}
+N -90 320 -20 320 {lab=vdda}
+C {lab_pin.sym} -360 320 0 0 {name=l8 lab=vdda}
+N -280 370 -280 320 {lab=vdda}
+N -280 400 -210 400 {lab=vdda}
+N -210 400 -210 320 {lab=vdda}
+N -20 370 -20 320 {lab=vdda}
+N -20 400 -90 400 {lab=vdda}
+N -90 400 -90 320 {lab=vdda}
+N -320 400 -360 400 {lab=pdb}
+C {lab_pin.sym} -360 400 0 0 {name=l9 lab=pdb}
+N 20 400 40 400 {lab=rep}
+N 40 400 60 400 {lab=rep}
+C {lab_wire.sym} 40 400 0 0 {name=l10 lab=rep}
+N -20 430 -20 470 {lab=xr}
+N -20 470 40 470 {lab=xr}
+N 40 470 210 470 {lab=xr}
+N 210 470 280 470 {lab=xr}
+C {lab_wire.sym} 40 470 0 0 {name=l11 lab=xr}
+N 210 540 210 470 {lab=xr}
+N 210 570 280 570 {lab=xr}
+N 280 570 280 470 {lab=xr}
+N -460 630 -280 630 {lab=rep}
+N -280 630 130 630 {lab=rep}
+N 130 630 210 630 {lab=rep}
+N -280 430 -280 630 {lab=rep}
+N 210 600 210 630 {lab=rep}
+N 170 570 130 570 {lab=rep}
+N 130 570 130 630 {lab=rep}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 400 0 1 {name=MRI
+l=3.2u
+w=16u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 190 570 0 0 {name=MRC
+l=1u
+w=50u
+ng=5
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} -300 400 0 0 {name=MRPD
+l=1u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+T {replica unit, a quarter
+of the input side} -10 485 0 0 0.2 0.2 {}
+T {replica cascode, a quarter
+of MCI, own well at xr} 300 545 0 0 0.2 0.2 {}
+T {power-down pull-up
+for rep, as MPD} -265 500 0 0 0.2 0.2 {}

@@ -7,7 +7,8 @@ E {}
 T {Hold pass device} -100 -160 0 0 0.3 0.3 {}
 T {hold pass, long L keeps
 VSG near 0.5 V at 11 nA} 130 -40 0 0 0.2 0.2 {}
-N -100 0 -20 0 {lab=gate}
+N -100 0 -60 0 {lab=gate}
+N -60 0 -20 0 {lab=gate}
 N 20 -30 20 -70 {lab=src}
 N 20 -70 110 -70 {lab=src}
 N 110 -70 200 -70 {lab=src}
@@ -26,3 +27,25 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
+N -60 0 -60 220 {lab=gate}
+N -60 220 -20 220 {lab=gate}
+N 20 190 20 160 {lab=src}
+N 20 160 110 160 {lab=src}
+N 110 160 200 160 {lab=src}
+N 20 220 110 220 {lab=src}
+N 110 220 110 160 {lab=src}
+N 20 250 20 300 {lab=det}
+N 20 300 200 300 {lab=det}
+C {iopin.sym} 200 300 0 0 {name=p4 lab=det}
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 220 0 0 {name=MREP
+l=10u
+w=2.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {lab_pin.sym} 200 160 0 1 {name=l1 lab=src}
+T {sink detector replica, a
+quarter of M1, source on
+src like M1} 130 180 0 0 0.2 0.2 {}

@@ -13,8 +13,9 @@ B 5 -82.5 17.5 -77.5 22.5 {name=sense dir=in}
 B 5 77.5 -2.5 82.5 2.5 {name=gate dir=out}
 B 5 77.5 17.5 82.5 22.5 {name=out dir=inout}
 B 5 -82.5 37.5 -77.5 42.5 {name=sink dir=in}
+B 5 -82.5 57.5 -77.5 62.5 {name=det dir=in}
 B 5 77.5 37.5 82.5 42.5 {name=ib dir=inout}
-B 5 -82.5 57.5 -77.5 62.5 {name=pd dir=in}
+B 5 -82.5 77.5 -77.5 82.5 {name=pd dir=in}
 B 5 77.5 57.5 82.5 62.5 {name=vdda dir=inout}
 B 5 77.5 77.5 82.5 82.5 {name=vssa dir=inout}
 L 4 -80 0 -60 0 {}
@@ -30,7 +31,9 @@ T {sink} -55 34 0 0 0.2 0.2 {}
 L 4 60 40 80 40 {}
 T {ib} 55 34 0 1 0.2 0.2 {}
 L 4 -80 60 -60 60 {}
-T {pd} -55 54 0 0 0.2 0.2 {}
+T {det} -55 54 0 0 0.2 0.2 {}
+L 4 -80 80 -60 80 {}
+T {pd} -55 74 0 0 0.2 0.2 {}
 L 4 60 60 80 60 {}
 T {vdda} 55 54 0 1 0.2 0.2 {}
 L 4 60 80 80 80 {}

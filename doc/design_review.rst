@@ -5,7 +5,8 @@ The plan of the channel was read against the specification before any circuit wa
 by working concrete cases through it: headroom, range, stability and start-up at the worst
 corner, the logic's sequences, and the budgets. Each fault below was shown by such a case,
 and the plan was changed before the first schematic. A second reading of the plan later
-added the last three rows. No limit of the specification was eased for any of them.
+added rows 19 to 21, and a reading of the channel after its corners, mismatch and drawn
+core added rows 22 to 26. No limit of the specification was eased for any of them.
 
 The last column names the bench or run that covers each case. A row whose part is not
 built yet names the bench that will cover it and stands in ``signoff/pending``.
@@ -215,3 +216,50 @@ switch and one clean-clone CI run. The rows below continue the numbering.
      - Cells drawn as schematics in signal-flow order, and the writer retired.
      - the schematics in ``cells/``, read at the next review; every netlist was compared
        equal, line for line, with the one the writer's schematic gave
+   * - 22
+     - The readout's class-B sink has a dead zone. Its detector, referred to vdda, trips
+       about 80 mV of amplifier output above the point where the pass (source on the
+       mirror input) is off, so an arriving electrode inside the zone drains only by its
+       own cell current. The drawn core alone put the sink's turn-on 138, 33 and 629 uV
+       above the pad's 5.5 nA level (tt, ss, ff).
+     - serious
+     - The detector reads a quarter-size replica of the pass on a quarter-size replica of
+       the mirror input and lets the sink in when the pass falls to about 1 nA; nothing of
+       the detector or the sink touches the mirror input. The hold regulator's detector
+       reads a replica of its own pass.
+     - ``core_sink_turn_on`` (drawn core), ``hold_sink_turn_on``,
+       ``sink_mirror_input_off`` and ``sink_mirror_input_on`` at tt, ss and ff; the note
+       on the sink's dead zone in ``doc/failures/``
+   * - 23
+     - The regulator's 90 dB gain was taken with its output at 1.65 V, where neither
+       regulator works. At the readout gate for 5.5 nA and near the hold gate the same
+       amplifier had 68 to 90 dB, because its NMOS output cascode held about 2.3 V.
+     - moderate
+     - A second NMOS output cascode, biased two PMOS diodes below vdda, splits that
+       voltage. The gain is taken in the loop at each instance's own gate level.
+     - ``readout_gain_5n5``, ``readout_gain_550n`` and ``hold_gain_11n`` at tt, ss and ff,
+       the same rows at the crossings (``make crossings``)
+   * - 24
+     - The wake bench counts within 300 us, but the double layer's recharge is still about
+       3 % of a 550 nA reading then, and a user who takes the first valid result is misled.
+     - serious (misleads)
+     - The wake bench also prints when the selected electrode's recharge falls below 1 %
+       and 0.1 % of its reading, and the datasheet gives the settle that the sequencer
+       needs for a correct first reading.
+     - wake bench figures ``recharge_1pct_us`` and ``recharge_01pct_us``; datasheet,
+       power-down and wake
+   * - 25
+     - The hold-bus excursion is the hold switches' charge injection, while the held pads'
+       own double layers, shared with the leaving electrode through the hold bus, were not
+       measured.
+     - moderate
+     - The held pads' double layers and bias after a 100 ns blanking are measured in the
+       channel-change bench; the hold switch's injection is cut where no row pays for it.
+     - ``make channel-change`` and the channel bench's ``hold_excursion`` stretch row
+   * - 26
+     - The sink-noise bench read its mean against the design gain, so its residual held the
+       channel's static gain error along with any effect of the noise.
+     - moderate
+     - The same window runs without the injected noise as its control, and the noise's
+       effect is the difference of the two readings.
+     - ``make sink-noise``, ``doc/sink_noise.rst``

@@ -18,10 +18,11 @@ It is made by ``layout/png.py`` with ``klayout -zz``.
 Floorplan
 ---------
 
-The cell is 168.7 um wide and 159.0 um high (26830 um2). It has two columns of
-blocks with a spine of vertical Metal3 trunks between them. Each block is one well
-or one patch of substrate inside its own tap ring, and holds one or two rows of
-devices.
+The cell is 177.6 um wide and 218.6 um high (38816 um2), as measured on the GDS that
+``make layout`` wrote for the sign-off run under Results. It has two columns of blocks
+with a spine of vertical Metal3 trunks between them. Each block is one well or one patch
+of substrate inside its own tap ring, and holds one to three rows of devices. Rows are
+centred in their block.
 
 .. list-table::
    :header-rows: 1
@@ -40,36 +41,49 @@ devices.
      - vdda
    * - left
      - mirror
-     - MI1 to MI4, MO1 to MO4 in a common-centroid array
+     - MI1 to MI4, MO1 to MO4 in a common-centroid array, and the replica unit MRI
      - vdda
    * - left
      - pbias
-     - the regulator's small PMOS (bias feeds, cascode bias, sink drive, power-down)
-       and the mirror's MPD and MIP
+     - the regulator's small PMOS (bias feeds, cascode biases, MV1, the reference stack
+       MRF1 to MRF4, power-down) and the mirror's MPD, MRPD and MIP
      - vdda
+   * - left
+     - vbias
+     - MV2 (well on its source)
+     - v1
    * - right
      - folding
      - MNA4 to MNA1 and MNB1 to MNB4 as two series strips
      - vssa
    * - right
      - ncasc
-     - MND, MCA, MCB, MNS
+     - MND, MCA, MCB, MNS, and MCA2, MCB2 in a second row
      - vssa
    * - right
      - nsmall
-     - the regulator's small NMOS, MSINK and the mirror's MIN
+     - the regulator's small NMOS (filter and cascode bias, sink detector, sink drive,
+       power-down), MSINK, MVS and the mirror's MIN
      - vssa
    * - right
      - inside, outside
      - MCI, MCO (each in a well on its own source)
      - x1, x2
    * - right
+     - repcasc
+     - the replica cascode MRC (well on its source)
+     - xr
+   * - right
      - pass
      - the pass device M1 (well on its source)
      - mirin
+   * - right
+     - replica
+     - the pass replica MREP (well on its source)
+     - rep
 
 A device is a strip of diffusion with vertical fingers. Series stacks (MNA1 to MNA4,
-MNB1 to MNB4, MNF1 to MNF4, MR1 and MR2) share diffusion between their devices. Each
+MNB1 to MNB4, MNF1 to MNF4, MRF1 to MRF4) share diffusion between their devices. Each
 source and drain region has a Metal1 line that rises to a Metal2 track in the
 channel above its row, and each gate bar has one contact over a finger with its
 own Metal1 line. A net that appears in more than one channel, and every port, has a
@@ -80,7 +94,10 @@ columns' tracks never meet there.
 The folding stacks are placed mirror-symmetric about the middle of their row
 (MNA4 MNA3 MNA2 MNA1, then MNB1 MNB2 MNB3 MNB4), and so are the loads and p
 cascodes (MPA MTA MTB MPB). MCA and MCB sit side by side in the middle of the ncasc
-row.
+row. The second cascodes MCA2 and MCB2 have a row of their own above it, and since the
+row is centred and MND and MNS are the same width, each sits exactly over the device
+it is stacked on. Like MCA and MCB, the pair is then symmetric about the middle of the
+block.
 
 Common-centroid arrays
 ----------------------
@@ -114,15 +131,46 @@ the A fingers take their gate (sense) from a poly bar above the diffusion and th
 fingers (set) from a bar below it. The mirror's fingers all share one bar on in
 (mirin). Rows with more fingers per device repeat the ABBA and BAAB groups.
 
+Replica devices
+---------------
+
+MREP carries a quarter of the pass current into the sink detector (det). Its source
+sits on rep, the input of a quarter-size copy of the mirror's input side (MRI and
+MRC), so it sees the same gate and source voltages as M1. Each of the three replicas
+has the finger length and orientation of the device it copies.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Replica
+     - Copies
+     - Drawn as
+   * - MRI (2 fingers of 8u/3.2u)
+     - one mirror unit
+     - a third row of the mirror block, ``d d d d R R d d d d``
+   * - MRC (5 fingers of 10u/1u)
+     - MCI
+     - the same fingers as MCI, in its own well at xr, above MCO
+   * - MREP (1 finger of 2.5u/1u)
+     - M1 (2 fingers of 5u/1u)
+     - in its own well at rep, above M1
+
+MRI's row is as long as the array's rows and has the same fingers. Its two fingers
+share their drain (xr) and have vdda outside, as the AA pair in the middle of the lower
+array row does, so they see the same diffusion length and finger pitch as that pair. The
+eight dummies have their gates and both regions on vdda, so the LVS compare drops
+them as well.
+
 Rings and ties
 --------------
 
 Every PMOS block sits in its own NWell with an ntap ring inside the well, tied to
 the well's net in the block's top channel. Every NMOS block has a ptap ring tied to
-vssa. Blocks with two rows get one more tap strip between the rows, joined to the
-ring. The project's own rule check (``make rules``, Layout rule checks) finds no
-N+ area outside NWell farther than 20 um from a substrate tie (LU.b) on the GDS of
-dd751fd, and the kit's own LU.b check finds nothing. Blocks stand 3 um apart, which
+vssa. Blocks with more than one row get a tap strip between each two rows, joined to
+the ring. On the GDS of the sign-off run under Results, the project's own rule check
+(``make rules``, Layout rule checks) finds no N+ area outside NWell farther than 20 um
+from a substrate tie (LU.b) and no wide-metal spacing error, and the kit's own LU.b
+check finds nothing. Blocks stand 3 um apart, which
 keeps NWells of different nets 1.8 um apart and N+ 0.62 um from any NWell.
 
 Ports
@@ -164,10 +212,11 @@ Every port is a label on its Metal3 trunk, at the top of the spine.
 Results
 -------
 
-From ``signoff run signoff/maumuxstat_core.toml`` on 2026-12-25 at 01:03 UTC, on
-commit dd751fd (loads of 20 um / 5 um, sink driver without its enable device). The
-bench ``benches/core.sp`` ran on the extracted netlist (capacitance only), without
-mismatch. The whole run took 9 s and ended SIGNOFF PASS.
+From ``signoff run signoff/maumuxstat_core.toml -j 2`` on 2026-12-25 at 09:13 UTC, on
+20f0bc8-dirty, the working tree that adds the sink detector and the second cascodes to
+the schematics and to this layout. The benches ran on the extracted netlist
+(capacitance only, 1402 fF of wiring), without mismatch. The whole run took 30 s and
+ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -177,17 +226,18 @@ mismatch. The whole run took 9 s and ended SIGNOFF PASS.
    * - DRC (kit KLayout deck, front and back end and extra rules)
      - 0 errors
    * - LVS
-     - match
+     - match (77 devices and 9 ports)
    * - core_bias_error, tt (3.3 V, 27 C)
-     - -0.028 mV
+     - -0.00028 mV
    * - core_bias_error, ss (3.0 V, 0 C)
-     - -0.013 mV
+     - -0.00039 mV
    * - core_bias_error, ff (3.6 V, 70 C)
-     - -0.108 mV
+     - -0.00027 mV
    * - fault layout_finger (first MA finger on set)
      - caught by LVS
 
-The limit of core_bias_error is -5 to 5 mV. The channel configuration
+The limit of core_bias_error is -5 to 5 mV. On dd751fd, before the second cascodes, the
+same row read -0.028, -0.013 and -0.108 mV. The channel configuration
 (``signoff/maumuxstat.toml``) lists readout with this layout, so its benches
 simulate the extracted core.
 
@@ -196,9 +246,10 @@ Not done
 
 - Density and antenna rules were not run, since the cell is not a finished tile.
 - The row was not run with mismatch, because the locked row has no samples.
-- Magic's extraction gives three of the shorted dummies a source area far above
-  their own (25 to 77 um2, with perimeters of 0.26 to 0.71 mm), on fb, x1 and x2.
-  The dummies draw no current, so only some junction capacitance on those nets is
-  overstated. The cause was not looked into.
-- The cell is not compact. The small-device blocks leave empty space and the right
-  column is shorter than the left.
+- Magic's extraction gives five of the shorted dummies a source area far above
+  their own (24 to 311 um2, with perimeters of 0.24 to 2.7 mm), on fa, fb, x1, x2 and
+  vdda. The dummies draw no current, so only some junction capacitance on those nets
+  is overstated. The cause was not looked into.
+- The cell is not compact. The small-device blocks leave empty space, and each of the
+  four small wells (vbias, repcasc, pass and replica) takes a whole place in its
+  column.

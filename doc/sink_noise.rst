@@ -23,10 +23,13 @@ WE1 at 100 MOhm is on the readout, WE2 and WE3 at 1 MOhm are held, and the conve
 released at 10 us. The run starts from the deck's own operating point, with the sink set
 by ``.param sink`` (1 enabled, 0 off) and driven through 50 Ohm like the other logic
 inputs. The noise is a voltage in series with vwe, so that it moves WE against RE as the
-regulators' input noise does. The window runs from the first rising edge of fout after
-5 ms to the last one before 45 ms, and the reading is the number of periods between them
-over its length, at the design gain of 181.8 Hz/nA. ``scripts/figures.tcl sink_noise``
-turns the raw measurements into the figures below.
+regulators' input noise does. ``.param noise`` scales it, so that a control run with
+``noise=0`` sees the same circuit with vwe exactly at its level. The window runs from the
+first rising edge of fout after 5 ms to the last one before 45 ms, and the reading is the
+number of periods between them over its length, at the design gain of 181.8 Hz/nA. Each
+run finds its own window, so the noisy run and its control count over nearly, but not
+exactly, the same stretch of time. ``scripts/figures.tcl sink_noise`` turns the raw
+measurements of each run into the figures below.
 
 .. list-table::
    :header-rows: 1
@@ -54,6 +57,18 @@ turns the raw measurements into the figures below.
    * - ``floor_readout_nv``, ``floor_ca_nv``, ``flicker_readout_uv``
      - Input-referred white floors of the readout regulator and the control amplifier,
        and the readout regulator's density at 1 Hz, from the deck's noise analyses
+
+``scripts/figures.tcl noise_effect`` then takes the runs' raw measurements together and
+gives the effect of the noise in each sink state.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Meaning
+   * - ``noise_effect_sink0_pct``, ``noise_effect_sink1_pct``
+     - Reading of the noisy run less the reading of its control run, in % of the
+       control's reading, with the sink off and on
 
 The noise
 ---------
@@ -89,8 +104,10 @@ its current output.
 The run
 -------
 
-The bench is run outside CI by ``make sink-noise``, in both states at tt. Its
-``[[bench]]`` entry has no ``[[spec]]`` row, so ``signoff run`` leaves it out.
+The bench is run outside CI by ``make sink-noise``, in both sink states at tt, each with
+and without the noise. The target writes the two noise effects to
+``build/sinknoise/noise_effect.txt``. The bench's ``[[bench]]`` entry has no ``[[spec]]``
+row, so ``signoff run`` leaves it out.
 
 The figures below come from one run in each state at tt (3.3 V, 27 C, nominal sample,
 seed 1), started on 2026-12-25 at 01:05 UTC by ``make sink-noise`` on dd751fd, whose

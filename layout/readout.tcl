@@ -18,8 +18,10 @@ set devices {
     MNB2  nmos  10   10    1   fb1    bf     fb2    vssa
     MNB3  nmos  10   10    1   fb2    bf     fb3    vssa
     MNB4  nmos  10   10    1   fb3    bf     vssa   vssa
-    MCA   nmos  40    4    4   na     vcn    fa     vssa
-    MCB   nmos  40    4    4   gate   vcn    fb     vssa
+    MCA   nmos  40    4    4   ca     vcn    fa     vssa
+    MCB   nmos  40    4    4   cb     vcn    fb     vssa
+    MCA2  nmos  40    4    4   na     vcn2   ca     vssa
+    MCB2  nmos  40    4    4   gate   vcn2   cb     vssa
     MPA   pmos  40    2    4   na     vcp    pa     vdda
     MPB   pmos  40    2    4   gate   vcp    pb     vdda
     MTA   pmos  20    5    2   pa     na     vdda   vdda
@@ -37,18 +39,25 @@ set devices {
     MNS   nmos  20    8    2   vcp    bn     vssa   vssa
     MCP1  pmos  10    1    1   vcp    vcp    p1     vdda
     MCP2  pmos   1    4    1   p1     vcp    vdda   vdda
-    MDET  pmos   8    0.5  1   xd     gate   vdda   vdda
-    MR1   nmos   0.3 10    1   xd     bn     r1     vssa
-    MR2   nmos   0.3 10    1   r1     bn     vssa   vssa
+    MV1   pmos  20    4    1   v1     v1     vdda   vdda
+    MV2   pmos  20    4    1   vcn2   vcn2   v1     v1
+    MVS   nmos  10    8    1   vcn2   bn     vssa   vssa
+    MDN   nmos   0.5  1    1   det    det    vssa   vssa
+    MDM   nmos  15    1    3   xd     det    vssa   vssa
+    MRF1  pmos   0.3 10    1   xd     ib     rf1    vdda
+    MRF2  pmos   0.3 10    1   rf1    ib     rf2    vdda
+    MRF3  pmos   0.3 10    1   rf2    ib     rf3    vdda
+    MRF4  pmos   0.3 10    1   rf3    ib     vdda   vdda
     MLIM  pmos   4    4    1   ylim   ib     vdda   vdda
-    MINV  pmos   1    4    1   y      xd     ylim   vdda
+    MCY   nmos   3    3    1   vssa   ylim   vssa   vssa
+    MSW   nmos   1    1    1   y      xd     ylim   vssa
     MYD   nmos   1   10    1   y      y      vssa   vssa
-    MSINK nmos  10   10    1   force  y      vssa   vssa
+    MSINK nmos   2.5 10    1   force  y      vssa   vssa
     MYB   nmos   0.3 10    1   y      bn     vssa   vssa
     MYS   nmos   1    0.5  1   y      sinkb  vssa   vssa
     MYP   nmos   1    0.5  1   y      pd     vssa   vssa
-    MXP   pmos   1    0.5  1   xd     pdb    vdda   vdda
-    MXS   pmos   1    0.5  1   xd     sink   vdda   vdda
+    MXP   nmos   1    0.5  1   xd     pd     vssa   vssa
+    MXS   nmos   1    0.5  1   xd     sinkb  vssa   vssa
     MGP   pmos   1    4    1   gate   pdb    vdda   vdda
     MBP   pmos   1    0.5  1   ib     pdb    vdda   vdda
     MBN   nmos   1    0.5  1   bn     pd     vssa   vssa
@@ -58,6 +67,7 @@ set devices {
     MI2P  pmos   1    0.5  1   sinkb  sink   vdda   vdda
     MI2N  nmos   1    0.5  1   sinkb  sink   vssa   vssa
     M1    pmos  10    1    2   force  gate   mirin  mirin
+    MREP  pmos   2.5  1    1   det    gate   rep    rep
     MI1   pmos  16    3.2  2   x1     mirin  vdda   vdda
     MI2   pmos  16    3.2  2   x1     mirin  vdda   vdda
     MI3   pmos  16    3.2  2   x1     mirin  vdda   vdda
@@ -68,7 +78,10 @@ set devices {
     MO4   pmos  16    3.2  2   x2     mirin  vdda   vdda
     MCI   pmos 200    1   20   mirin  mirin  x1     x1
     MCO   pmos 200    1   20   iout   mirin  x2     x2
+    MRI   pmos  16    3.2  2   xr     rep    vdda   vdda
+    MRC   pmos  50    1    5   rep    rep    xr     xr
     MPD   pmos   0.3  1    1   mirin  mpdb   vdda   vdda
+    MRPD  pmos   0.3  1    1   rep    mpdb   vdda   vdda
     MIP   pmos   1    0.5  1   mpdb   pd     vdda   vdda
     MIN   nmos   1    0.5  1   mpdb   pd     vssa   vssa
 }
@@ -77,22 +90,30 @@ set ports {set sense force iout sink ib pd vdda vssa}
 
 # floorplan
 # Each block is one well or one substrate patch inside its own tap ring. Rows list
-# strips: a device, a series stack sharing diffusion, or a common-centroid array.
+# strips: a device, a series stack sharing diffusion, a common-centroid array, or a
+# device padded with dummies to a given number of fingers. Rows are centred in their block.
 set left_blocks {
     {pair   pmos tail {{array {MA} {MB} 2}}}
     {loads  pmos vdda {{device MPA device MTA device MTB device MPB}}}
-    {mirror pmos vdda {{array {MI1 MI2 MI3 MI4} {MO1 MO2 MO3 MO4} 2}}}
-    {pbias  pmos vdda {{device MIB device MT device MF1 device MF2 device MF3 device MLIM device MCP1 device MCP2}
-                       {device MXS device MINV device MDET device MXP device MGP device MBP device MI1P device MI2P device MPD device MIP}}}
+    {mirror pmos vdda {{array {MI1 MI2 MI3 MI4} {MO1 MO2 MO3 MO4} 2}
+                       {padded {MRI 10}}}}
+    {pbias  pmos vdda {{device MIB device MT device MF1 device MF2 device MF3 device MLIM device MCP1 device MCP2 device MV1}
+                       {stack {MRF4 MRF3 MRF2 MRF1}}
+                       {device MGP device MBP device MI1P device MI2P device MPD device MRPD device MIP}}}
+    {vbias  pmos v1   {{device MV2}}}
 }
 set right_blocks {
     {folding nmos vssa {{stack {MNA4 MNA3 MNA2 MNA1} stack {MNB1 MNB2 MNB3 MNB4}}}}
-    {ncasc   nmos vssa {{device MND device MCA device MCB device MNS}}}
-    {nsmall  nmos vssa {{stack {MNF1 MNF2 MNF3 MNF4} device MCN1 device MCN2 stack {MR1 MR2}}
-                        {device MSINK device MYD device MYB device MYS device MYP device MBN device MBF device MI1N device MI2N device MIN}}}
+    {ncasc   nmos vssa {{device MND device MCA device MCB device MNS}
+                        {device MCA2 device MCB2}}}
+    {nsmall  nmos vssa {{stack {MNF1 MNF2 MNF3 MNF4} device MCN1 device MCN2 device MDN device MDM}
+                        {device MSINK device MYD device MYB device MSW device MCY device MYS device MYP device MXS device MXP
+                         device MBN device MBF device MI1N device MI2N device MIN device MVS}}}
     {inside  pmos x1   {{device MCI}}}
     {outside pmos x2   {{device MCO}}}
+    {repcasc pmos xr   {{device MRC}}}
     {pass    pmos mirin {{device M1}}}
+    {replica pmos rep  {{device MREP}}}
 }
 
 # geometry in um
@@ -214,6 +235,25 @@ proc strip_arrays {units_a units_b rows} {
     return $strips
 }
 
+# The mirror's replica unit sits in the middle of a row as long as the array's, with
+# dummies on its source either side, so its fingers see the same diffusion length and
+# finger pitch as the array's middle pair.
+proc strip_padded {name count} {
+    set strip [strip_device $name]
+    set regions [dict get $strip regions]
+    set fingers [dict get $strip fingers]
+    set source [lindex $regions 0]
+    set pad [expr {$count - [llength $fingers]}]
+    if {$pad < 0 || $pad % 2 || [lindex $regions end] ne $source} {
+        error "padded $name: cannot pad to $count fingers"
+    }
+    set pad [expr {$pad / 2}]
+    set dummy [list $source own]
+    dict set strip regions [concat [lrepeat $pad $source] $regions [lrepeat $pad $source]]
+    dict set strip fingers [concat [lrepeat $pad $dummy] $fingers [lrepeat $pad $dummy]]
+    return $strip
+}
+
 # rows of strips from the floorplan lists
 proc row_strips {items} {
     set strips {}
@@ -221,6 +261,8 @@ proc row_strips {items} {
         switch $what {
             device {lappend strips [strip_device $arg]}
             stack {lappend strips [strip_stack $arg]}
+            padded {lappend strips [strip_padded {*}$arg]}
+            default {error "unknown strip $what"}
         }
     }
     return $strips
@@ -414,7 +456,8 @@ proc plan_block {block} {
             }
             set x [expr {$x + [strip_width $strip] + $strip_gap}]
         }
-        set width [expr {max($width, $x - $strip_gap)}]
+        set row_width [expr {$x - $strip_gap}]
+        set width [expr {max($width, $row_width)}]
         incr index
         if {$index == $count && $well ni $nets} {lappend nets $well}
         set nets [lsort $nets]
@@ -426,12 +469,26 @@ proc plan_block {block} {
             incr i
         }
         set y [expr {$channel + [llength $nets] * $track_pitch + 0.6}]
-        lappend plan [dict create base $base strips $placed tracks $tracks]
+        lappend plan [dict create base $base strips $placed tracks $tracks width $row_width]
         if {$index < $count} {
             lappend ties [expr {$y + 0.9}]
             set y [expr {$y + 0.9 + $ring_width + $ring_margin}]
         }
     }
+
+    # centre each row on a 10 nm grid
+    set centred {}
+    foreach row $plan {
+        set shift [expr {round(($width - [dict get $row width]) / 0.02) * 0.01}]
+        set placed {}
+        foreach item [dict get $row strips] {
+            lassign $item strip x
+            lappend placed [list $strip [expr {$x + $shift}]]
+        }
+        dict set row strips $placed
+        lappend centred $row
+    }
+    set plan $centred
     return [dict create name $name kind $kind well $well rows $plan ties $ties width $width height $y]
 }
 

@@ -107,15 +107,31 @@ proc figures::channel {values} {
     print hold_excursion_mv [largest $excursions]
 }
 
-# wake: the last pad to settle, and the first converter period after wake
+# wake: the last pad to settle, the first converter period after wake, and when the
+# selected electrode's recharge falls below 1 % and 0.1 % of its reading for good
 proc figures::wake {values} {
     lassign [need $values wake_at count_at settle1 settle2 settle3 active_a pd_a] \
         wake count settle1 settle2 settle3 active pd
+    lassign [need $values reading ratio_end recharge_1pct recharge_01pct] reading ratio below_1pct below_01pct
+
+    # A last fall is only the final one if the recharge ends the run below both levels.
+    if {$reading <= 0} {
+        error "figures: the selected electrode has no reading at the end"
+    }
+    if {$ratio >= 1e-3} {
+        error "figures: recharge is still [format %.3g [expr {100.0 * $ratio}]] % of reading at the end"
+    }
+    if {$below_1pct < $wake || $below_01pct < $wake} {
+        error "figures: recharge falls below its level before the wake"
+    }
+
     set settled [largest [list $settle1 $settle2 $settle3]]
     print bias_settle_us [expr {1e6 * ($settled - $wake)}]
     print count_start_us [expr {1e6 * ($count - $wake)}]
     print active_current_ua [expr {1e6 * $active}]
     print pd_current_na [expr {1e9 * $pd}]
+    print recharge_1pct_us [expr {1e6 * ($below_1pct - $wake)}]
+    print recharge_01pct_us [expr {1e6 * ($below_01pct - $wake)}]
 }
 
 # settle after a channel change to 0.1 % of reading, and the step the electrode took
@@ -189,6 +205,43 @@ proc figures::sink_noise {values} {
     print detector_vsg_min_mv [expr {1000.0 * $detector}]
 }
 
+# The injected noise's effect on the mean reading in each sink state: the noisy run's
+# reading against that of the control run without noise, in % of the control's. Each run
+# prints its own sink and noise settings, so the files can come in any order.
+proc figures::noise_effect {paths} {
+    set frequencies [dict create]
+    foreach path $paths {
+        set values [read_values $path]
+        lassign [need $values first last periods sink_on noise_on] first last periods sink noise
+        if {$last <= $first || $periods < 1} {
+            error "figures: $path has no valid window"
+        }
+        set key [list [expr {$sink != 0}] [expr {$noise != 0}]]
+        if {[dict exists $frequencies $key]} {
+            error "figures: two runs with sink $sink and noise $noise"
+        }
+        dict set frequencies $key [expr {$periods / ($last - $first)}]
+    }
+
+    set effects {}
+    foreach sink {0 1} {
+        set noisy [dict exists $frequencies [list $sink 1]]
+        set quiet [dict exists $frequencies [list $sink 0]]
+        if {!$noisy && !$quiet} continue
+        if {!$noisy || !$quiet} {
+            error "figures: sink $sink has no [expr {$noisy ? {control run} : {noisy run}}]"
+        }
+        set ratio [expr {[dict get $frequencies [list $sink 1]] / [dict get $frequencies [list $sink 0]]}]
+        lappend effects $sink [expr {100.0 * ($ratio - 1)}]
+    }
+    if {$effects eq {}} {
+        error "figures: no sink_noise runs"
+    }
+    foreach {sink effect} $effects {
+        print noise_effect_sink${sink}_pct $effect
+    }
+}
+
 proc figures::main {bench path} {
     set values [read_values $path]
     switch -- $bench {
@@ -204,8 +257,16 @@ proc figures::main {bench path} {
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "figures.tcl"} {
+    if {[lindex $argv 0] eq "noise_effect"} {
+        if {[catch {figures::noise_effect [lrange $argv 1 end]} message]} {
+            puts stderr $message
+            exit 1
+        }
+        exit 0
+    }
     if {[llength $argv] < 1 || [llength $argv] > 2} {
         puts stderr "usage: tclsh scripts/figures.tcl BENCH ?measurement file?"
+        puts stderr "       tclsh scripts/figures.tcl noise_effect SINK_NOISE_FILE..."
         exit 2
     }
     set bench [lindex $argv 0]

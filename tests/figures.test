@@ -46,6 +46,28 @@ test wake-known {last pad to settle and the first converter period} -body {
         [figure $output active_current_ua] [figure $output pd_current_na]
 } -result {120 18 55 42}
 
+# wake at 10 ms, recharge below 1 % at 11.91 ms and below 0.1 % at 12.44 ms
+test wake-recharge-known {time after wake to 1 % and 0.1 % of reading} -body {
+    set output [run_figures wake [file join $cases figures_wake.dat]]
+    list [figure $output recharge_1pct_us] [figure $output recharge_01pct_us]
+} -result {1910 2440}
+
+test wake-unsettled {recharge above 0.1 % at the end of the run fails} -body {
+    figures::main wake [file join $cases figures_wake_unsettled.dat]
+} -returnCodes error -match glob -result {figures: recharge is still*}
+
+test wake-early {a recharge level crossed before the wake fails} -body {
+    figures::main wake [file join $cases figures_wake_early.dat]
+} -returnCodes error -result {figures: recharge falls below its level before the wake}
+
+test wake-incomplete {a run without the 0.1 % crossing fails} -body {
+    figures::main wake [file join $cases figures_wake_incomplete.dat]
+} -returnCodes error -result {figures: measurement recharge_01pct is missing}
+
+test wake-garbled {a recharge time that is not a number fails} -body {
+    figures::main wake [file join $cases figures_wake_garbled.dat]
+} -returnCodes error -match glob -result {figures: unreadable line 'recharge_1pct = failed'*}
+
 # change at 100 us, settled at 3.1 ms, electrode 2.4 mV lower after the change
 test change-known {settle time and step of a channel change} -body {
     set output [run_figures channel_change [file join $cases figures_change.dat]]
@@ -81,6 +103,35 @@ test sink-noise-known {reading against the cell current, and the double layer's 
         [figure $output double_layer_pct] [format %.3f [figure $output residual_pct]] \
         [figure $output window_ms] [figure $output floor_readout_nv] [figure $output detector_vsg_min_mv]
 } -result {10.011 5.5 2 8.011 40 150 550}
+
+# sink 0 reads 900 Hz with noise against 1000 Hz without, sink 1 1100 Hz against 1000 Hz
+test noise-effect-known {noisy reading against the control in each sink state} -body {
+    set output [exec [info nameofexecutable] [file join [file dirname [info script]] .. scripts figures.tcl] \
+        noise_effect {*}[glob -directory $cases figures_noise_effect_*.dat]]
+    list [figure $output noise_effect_sink0_pct] [figure $output noise_effect_sink1_pct]
+} -result {-10 10}
+
+test noise-effect-no-control {a noisy run without its control fails} -body {
+    figures::noise_effect [list [file join $cases figures_noise_effect_sink1_noisy.dat] \
+        [file join $cases figures_noise_effect_sink0_noisy.dat] [file join $cases figures_noise_effect_sink0_quiet.dat]]
+} -returnCodes error -result {figures: sink 1 has no control run}
+
+test noise-effect-twice {two runs in the same state fail} -body {
+    set quiet [file join $cases figures_noise_effect_sink1_quiet.dat]
+    figures::noise_effect [list $quiet $quiet]
+} -returnCodes error -result {figures: two runs with sink 1 and noise 0}
+
+test noise-effect-none {no runs at all fail} -body {
+    figures::noise_effect {}
+} -returnCodes error -result {figures: no sink_noise runs}
+
+test noise-effect-settings {a run that does not print its sink and noise settings fails} -body {
+    figures::noise_effect [list [file join $cases figures_sink_noise.dat]]
+} -returnCodes error -match glob -result {figures: measurement * is missing}
+
+test noise-effect-garbled {a garbled run fails} -body {
+    figures::noise_effect [list [file join $cases figures_garbled.dat]]
+} -returnCodes error -match glob -result {figures: unreadable line*}
 
 test sink-noise-incomplete {a run without its period count fails} -body {
     figures::main sink_noise [file join $cases figures_sink_noise_incomplete.dat]

@@ -10,7 +10,7 @@ rpd pdin pd 1k
 iin in 0 5.5n
 vout out 0 0.4
 
-xdut in out pd vdda 0 mirror
+xdut in out rep pd vdda 0 mirror
 
 .control
 set num_threads=1

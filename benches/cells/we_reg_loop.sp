@@ -12,9 +12,9 @@ vsk skin 0 {vdd}
 rsk skin sink 1k
 
 * regulator, readout pass and mirror into a held cint level
-xreg set sense gate force sink ib pd vdda 0 we_reg
-xpass gate min force pass_read
-xmir min mout pd vdda 0 mirror
+xreg set sense gate force sink det ib pd vdda 0 we_reg
+xpass gate min force rep det pass_read
+xmir min mout rep pd vdda 0 mirror
 vmout mout 0 0.4
 
 * force through 1 kOhm, sense direct; AC injection for the loop gain

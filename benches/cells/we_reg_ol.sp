@@ -26,14 +26,16 @@ cac acin sense 1
 vforce gforce 0 0
 rforce gforce gate 1e15
 
-* loads: readout pass and hold pass on the same gate, force bus held
-xpass gate psrc pdrn pass_read
+* loads: readout pass and hold pass on the same gate, force bus held; the sink's
+* detector reads the hold pass's replica, the readout replica's current is dropped
+xpass gate psrc pdrn psrc rdet pass_read
+vrdet rdet 0 0
 vpdrn pdrn 0 1.35
-xhold gate hsrc hdrn pass_hold
+xhold gate hsrc hdrn det pass_hold
 vhdrn hdrn 0 1.35
 vout out 0 1.35
 
-xdut set sense gate out sink ib pd vdda 0 we_reg
+xdut set sense gate out sink det ib pd vdda 0 we_reg
 
 .control
 set num_threads=1

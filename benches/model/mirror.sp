@@ -5,7 +5,7 @@ vdda vdda 0 {vdd}
 vpd pd 0 0
 iin in 0 55n
 vout out 0 dc 0.4 ac 1
-xdut in out pd vdda 0 mirror
+xdut in out rep pd vdda 0 mirror
 
 .control
 set num_threads=1

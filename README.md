@@ -169,7 +169,8 @@ gnuplot is needed for the plots alone. `signoff` is the project's sign-off comma
 not contain.
 
 ```
-make            # netlists, then the whole channel at typical with the four test currents
+make            # netlists, the readout core's GDS and the sequencer for the benches
+make linearity  # the whole channel at typical with the four test currents
 make channel    # the multiplexed channel with the sequencer acting, at typical
 make layout     # the readout core's GDS from layout/readout.tcl
 make rules      # the project's own LU.b and wide-metal check on that GDS
