@@ -16,7 +16,10 @@ The bench
 100 us, and keeps the settle register at its longest so that the readout's sink stays
 enabled through the whole run, as it does through a programmed settle time. WE2 sits at
 100, 10 or 2 MOhm (5.5, 55 or 275 nA). The reading is the faradaic current through WE2's
-resistor and the recharge is the double layer's own current. The figure
+resistor and the recharge is the double layer's own current. The electrode model can also
+step WE2's double layer by ``step`` while WE2 floats between its hold switch opening and
+its force switch closing, so that the electrode arrives that far above (positive) or
+below the readout's level without a mismatch sample. The figure
 ``change_settle_us`` is the time from the request to the last moment at which the
 recharge exceeds 0.1 % of the reading. A run whose recharge is still above that at the
 end (12.1 ms) gives no figure, which the tables below show as not settled, with the
@@ -29,8 +32,79 @@ are +3.660 mV (sample 1260001, 3.0 sigma) and -3.209 mV (sample 1430002, 2.7 sig
 two draws holding them then run the channel change at the three currents, together with
 the other sample of each draw and the nominal sample.
 
-The run
--------
+Electrode steps of 3.4 mV
+-------------------------
+
+With the replica detector, the second output cascode and the 2.7 uA sink (commit
+e5fef4c), the bench was run with WE2 arriving 3.4 mV above and below the readout's level,
+the 3 sigma step, and with the nominal sample alone. The readout core is extracted, every
+other cell is a schematic. The figure is the time from the request at 100 us; "not
+settled" gives the recharge at the end of the run against the reading.
+
+.. list-table:: Settle to 0.1 % of reading after a channel change, electrode step
+   :header-rows: 1
+
+   * - Current, corner
+     - Arriving 3.4 mV high
+     - Arriving 3.4 mV low
+     - Nominal
+   * - 5.5 nA, tt
+     - not settled (1.6 % at 6.6 ms)
+     - not settled (0.34 %)
+     - 3.11 ms
+   * - 5.5 nA, ss
+     - not settled (0.72 %)
+     - 6.32 ms
+     - not run
+   * - 5.5 nA, ff
+     - not settled (4.3 %)
+     - not settled (0.32 %)
+     - not run
+   * - 55 nA, tt
+     - not settled (0.46 % at 4.1 ms)
+     - 3.95 ms (0.098 % in the run's last 100 us)
+     - not run
+   * - 275 nA, tt
+     - 3.26 ms
+     - 2.33 ms
+     - 0.78 ms (CI's ``channel_change_settle`` row, commit 5dfe0fb)
+
+The 55 and 275 nA runs end at 4.1 ms, the 5.5 nA runs at 6.6 ms. All ran on 2026-12-25
+from the working tree of commit e5fef4c (identical in circuits and benches).
+
+At 5.5 nA the sink now drains an electrode that arrives 3.4 mV high at its 2.7 uA within
+about 1.4 ms, where it used to keep its whole reading as recharge after 12 ms. It then
+hands back to the pass in a few short bursts until about 3 ms, each ending when the pad,
+0.5 mV below its double layer while the sink runs, reaches the readout's level. What is
+left after that is the readout loop itself. The nominal sample, whose step is tens of
+microvolts, shows it alone: its recharge rings with a period of about 2.3 ms and falls by
+about 3.5 times each half period, a mode near 430 Hz with a damping of about 0.37. At
+5.5 nA the pass, with the mirror diode in its source, has about 75 nS, and the amplifier,
+now 117 to 125 dB at that gate, acts as an integrator, so the loop is of second order
+with its crossover below the 700 Hz zero of the 190 Ohm and the double layer. Bringing a
+4.5 nA error below 0.1 % of the reading then takes about 6 ms, so neither direction
+settles within the plan's 6.5 ms. The plan's first-order estimate, 1.2 uF x (190 Ohm +
+1 / (A0 gm)), no longer holds once A0 is this large.
+
+Attempts
+~~~~~~~~
+
+1. Replica detector with the old 11 uA sink: the sink ran in bursts, its 190 Ohm drop
+   ending each burst 0.5 to 1.3 mV early, and the pad was still 0.5 mV high at 4 ms
+   (tt, 4.1 ms run, commit 20f0bc8 with the detector change).
+2. Sink cut to 2.7 uA: one drain of 1.4 ms, then bursts until about 3 ms and the loop's
+   ringing (tt, 6.6 ms run, same tree with the smaller sink).
+3. Detector mirror at L = 1 um, four times faster at the 0.25 nA node: a leaf-level test
+   with one electrode settled in 3.7 ms and 4.3 ms at tt, ss and ff, but in the channel
+   the recharge is 1.6 % and 0.34 % at 6.6 ms (the table above).
+
+The remaining step is the readout loop at 5.5 nA (a faster amplifier output or a zero
+below its crossover), which was not attempted. The row ``channel_change_settle_5n5``
+runs the 3.4 mV high case in CI and stands in ``signoff/pending`` with these figures.
+
+Mismatch draws, before the replica detector
+-------------------------------------------
+
 
 The figures come from the run of ``make channel-change`` on 2026-12-25 between 00:55 and
 01:15 UTC on commit dd751fd (regulator loads of 20 um / 5 um, sink driver without its
@@ -78,8 +152,8 @@ The step measured in the channel (the WE2 cell voltage after the change less bef
 agrees with the one the bias bench gave for the same sample within 0.06 mV, which shows
 that a draw carries the same mismatch in both benches.
 
-What it shows
--------------
+What they showed
+~~~~~~~~~~~~~~~~
 
 At 275 and 55 nA the readout recharges an electrode that arrives low within 3.2 ms, close
 to the plan's estimate (2.5 ms and 3 ms for a 3.4 mV step). An electrode that arrives high
@@ -98,4 +172,7 @@ in ``signoff/pending``. CI runs the nominal sample at 275 nA as a row of our own
 Not run
 -------
 
-The channel change at ss and ff, other mismatch samples, and runs longer than 12.1 ms.
+``make channel-change`` over the 150 mismatch draws was not rerun on the new detector;
+the electrode steps above stand for its 3 sigma samples. Runs longer than 6.6 ms at
+5.5 nA, the nominal sample at ss and ff, and the held pads' double layers during the
+change were not run.

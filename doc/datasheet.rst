@@ -142,36 +142,37 @@ programmed settle time.
 
 The arriving electrode steps by the difference of the two regulators' offsets, up to
 3.4 mV at 3 sigma, and its 1.2 uF double layer is recharged by that step before a
-reading is correct. The settle time must cover the recharge. Measured with the mismatch
-samples whose step is largest (make channel-change, tt, extracted core):
+reading is correct. The settle time must cover the recharge. An electrode that arrives
+low is recharged by the pass. One that arrives high is pulled down by the class-B sink,
+which takes over without a dead zone when the pass falls to about 1 nA and drains at up
+to 2.7 uA. Measured with WE2 arriving 3.4 mV above or below the readout's level (channel
+change bench, extracted core, commit e5fef4c, doc/channel_change.rst):
 
 .. list-table::
    :header-rows: 1
 
    * - Cell current
-     - Longest settle to 0.1 % of reading
+     - Longest settle to 0.1 % of reading, tt
      - settle at 1 MHz (settle_unit 1, 1.02 ms a unit)
-     - settle at 10 MHz (settle_unit 2, 1.64 ms a unit)
+     - settle at 10 MHz (settle_unit 1, 0.102 ms a unit)
    * - 275 nA
-     - 3.13 ms (arriving 3.25 mV high)
+     - 3.26 ms (arriving high), 2.33 ms (low)
      - 4
-     - 2
+     - 32
    * - 55 nA
-     - 6.35 ms (arriving 3.25 mV high)
-     - 7
-     - 4
+     - not settled within 4.1 ms arriving high (0.46 % left), 3.95 ms arriving low
+     - none found
+     - none found
    * - 5.5 nA
-     - not settled within 12 ms
+     - not settled within 6.5 ms (1.6 % left arriving high, 0.34 % arriving low)
      - none found
      - none found
 
-The settle times come from the run of make channel-change on commit dd751fd, recorded
-in the channel-change notes (doc/channel_change.rst), with the readout core extracted
-and every other cell from its schematic. The nominal sample, whose step is only tens of
-microvolts, settles in 0.78 ms at 275 nA (channel_change bench, the CI run below).
-
-A channel change to a 5.5 nA electrode does not settle to 0.1 % within 12 ms in any
-sample, and stands on the pending list.
+A change to a 5.5 nA electrode with the nominal sample settles in 3.11 ms. With a 3
+sigma step the recharge is drained within about 1.4 ms, and the rest is the readout
+loop's own response at 5.5 nA, a mode near 430 Hz with a damping of about 0.37, which
+needs about 6 ms to reach 0.1 %. At ss the low-arriving case settles in 6.32 ms, at ff
+neither does. The row stands on the pending list with its figures.
 
 Power-down and wake
 ~~~~~~~~~~~~~~~~~~~
@@ -187,14 +188,38 @@ In the wake bench (all electrodes at 1 MOhm, 10 ms of power-down, transistors) e
 is within 1 mV of its settled bias 159 to 170 us after wake, and the first converter
 period reaches the counter 153 to 154 us after wake (Results below), both within the 300
 us of the specification. A reading taken then is not correct yet, because the converter
-also counts the recharge. By the plan's equation the recharge falls below 1 % of a 550 nA
-reading about 1.9 ms after wake (228 us x ln(24 uA / 5.5 nA)) and below 0.1 % after about
-2.4 ms. The wake bench does not measure these two times yet. Until it does, we recommend
-a settle of 3 units at 1 MHz (settle_unit 1, 3.07 ms) or 2 units at 10 MHz (settle_unit
-2, 3.28 ms) for a first reading within 0.1 % after a wake from 10 ms of power-down at 1
-MOhm. A longer power-down leaves a larger step and needs more. At lower cell currents the
-readout loop is slower, since its time constant is 1.2 uF x (190 Ohm + 1 / (A0 gm)),
-about 0.8 ms at 5.5 nA by the plan, and the settle grows with it.
+also counts the recharge. The wake bench also gives when the selected electrode's
+recharge falls below 1 % and 0.1 % of its 550 nA reading:
+
+.. list-table::
+   :header-rows: 1
+
+   * - After wake
+     - tt
+     - ss
+     - ff
+   * - bias within 1 mV (wake_bias row, 300 us)
+     - WB_TT
+     - WB_SS
+     - WB_FF
+   * - first converter period counted (wake_count row, 300 us)
+     - WC_TT
+     - WC_SS
+     - WC_FF
+   * - recharge below 1 % of reading
+     - R1_TT
+     - R1_SS
+     - R1_FF
+   * - recharge below 0.1 % of reading
+     - R01_TT
+     - R01_SS
+     - R01_FF
+
+The figures come from the clean-clone CI run named under Results, with the readout core
+extracted. For a first reading within 0.1 % after a wake from 10 ms of power-down at
+1 MOhm, program a settle of SET1 at 1 MHz (settle_unit 0, 64 us a unit) or SET10 at 10 MHz
+(settle_unit 1, 102.4 us a unit). A longer power-down leaves a larger step and needs
+more. After a channel change, use the settle times of the table above.
 
 At wake the control amplifier's first response moves the solution, and the pad bias
 against RE swings from -0.12 V to +0.73 V for about 16 us, while the working electrodes'
@@ -388,7 +413,7 @@ converter's 6.917 pF and the mirror's output capacitance of 68 fF), vth = 799.5 
 td = 57.7 ns. On the model the transfer curve from 0.55 nA to 5.5 uA stays within 1 % of
 its weighted line from 0.55 nA to 1.74 uA, and the dead time bends it by -4.8 % at
 5.5 uA (make model-records, doc/model_records.rst). The readout core measures
-168.7 um by 159.0 um.
+177.6 um by 218.6 um.
 
 Curves
 ------
@@ -434,11 +459,11 @@ their figures and runs, and none of them is a row of the specification.
    * - Row
      - State
    * - Channel change to a 5.5 nA electrode
-     - no sample settles to 0.1 % of reading within 12 ms at tt, against 6.5 ms in the plan
-   * - Readout sink at 5.5 nA
-     - the class-B sink never conducts at 5.5 nA, because its detector is referred to vdda
+     - with a 3 sigma step the recharge is 1.6 % (arriving high) and 0.34 % (arriving low) of
+       the reading at 6.5 ms at tt, against 6.5 ms for 0.1 %
    * - Regulator output swing
-     - the lowest output is 0.32 to 0.34 V against the 0.3 V of the block budget
+     - with its output at 0.3 V the regulator's input offset is -1.9 to -3.8 mV at the
+       crossings, since the second output cascode raised its lowest output
    * - Bias cell current
      - 0.1 to 0.6 nA over its 5 uA block budget
    * - Switch off leakage

@@ -63,7 +63,7 @@ and in the datasheet (doc/datasheet.rst).
 | Sequencer setup and hold slack at 10 MHz, worst of slow and fast, 5 % derate (0 ns) | 74.40 and 0.112 ns | | | flow |
 | Sequencer routing violations (0) | 0 | | | flow |
 
-The drawn core is 168.7 um by 159.0 um, clean in the kit's DRC, matched by LVS and clean
+The drawn core is 177.6 um by 218.6 um, clean in the kit's DRC, matched by LVS and clean
 in the project's own LU.b and wide-metal check (doc/readout_layout.rst,
 doc/rule_checks.rst). CI applies four planted faults to copies of the project, and each
 turns its row from passing to failing: the hold regulator taking vref as its reference
