@@ -22,6 +22,13 @@ cases as three processes at once beside signoff's eight runs; 5dfe0fb runs them 
 core each. We did not run the CI on the machine of the earlier runs, so its wall time
 there is an estimate: at the ratios above, about 20 to 22 minutes.
 
+The clean-clone ``.ci/run`` of 6299e1c took 3301 s and failed. It shared the machine with
+two to six other ngspice runs of the same session, so its times are not comparable with
+the table: the wake bench timed out after 30 minutes at every corner, the channel bench at
+tt and ss after 20, and linearity at ss after 15. Its spec group took 2628 s and its
+faults group 635 s. Outside CI, the channel change at 5.5 nA with a 3.4 mV step (the new
+row ``channel_change_settle_5n5``, 6.6 ms) took about 6 minutes.
+
 .. list-table::
    :header-rows: 1
 

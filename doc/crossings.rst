@@ -798,3 +798,128 @@ Not run
   open.
 - Any extracted layout. The drawn readout core is simulated extracted by its own
   configuration, not by these benches.
+
+Regulator after the replica detector and second cascode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The regulator and sink benches were run again at the five crossings on 2026-12-25 from
+the working tree of commit e5fef4c (every device as committed apart from the ylim gate
+load, which does not act at DC), schematic. The gain rows are now taken in the loop at
+each regulator's own gate level (``sink`` bench), and ``dc_gain_db`` at 1.65 V is kept as
+a figure without a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit (source)
+     - ss_0c_3v0
+     - ff_70c_3v0
+     - ff_0c_3v6
+     - ss_bcs
+     - ff_wcs
+     - Result
+   * - quiescent_ua
+     - at most 8 uA (we_reg_quiescent)
+     - 7.69
+     - 7.64
+     - 7.74
+     - 7.69
+     - 7.65
+     - met
+   * - readout_gain_5n5_db
+     - at least 90 dB (we_reg_gain_read_5n5)
+     - 126.4
+     - 119.4
+     - 125.6
+     - 126.4
+     - 118.7
+     - met
+   * - readout_gain_550n_db
+     - at least 90 dB (we_reg_gain_read_550n)
+     - 128.6
+     - 125.2
+     - 128.8
+     - 128.6
+     - 125.4
+     - met
+   * - hold_gain_11n_db
+     - at least 90 dB (we_reg_gain_hold_11n)
+     - 106.6
+     - 109.8
+     - 112.1
+     - 106.6
+     - 108.7
+     - met
+   * - dc_gain_db (1.65 V)
+     -
+     - 128.4
+     - 126.5
+     - 129.3
+     - 128.4
+     - 100.2
+     -
+   * - offset_at_0v3_mv
+     - within 0.5 mV (we_reg_swing_low)
+     - -2.40
+     - -3.75
+     - -1.92
+     - -2.40
+     - -3.76
+     - missed at every crossing
+   * - offset_at_top_mv
+     - within 0.5 mV (we_reg_swing_high)
+     - 0.013
+     - 0.024
+     - 0.006
+     - 0.013
+     - 0.025
+     - met
+   * - gain_at_top_db (vdda - 0.3 V)
+     -
+     - 71.4
+     - 63.7
+     - 74.0
+     - 71.4
+     - 63.6
+     -
+   * - sink_off_pa
+     - at most 50 pA (we_reg_sink_leakage)
+     - 0.002
+     - 0.55
+     - 0.004
+     - 0.002
+     - 0.55
+     - met
+   * - sink_on_uv (readout, leaf cells)
+     - within 10 uV (core_sink_turn_on holds it on the drawn core)
+     - 0.06
+     - 0.22
+     - 0.06
+     - 0.06
+     - 0.25
+     - met
+   * - hold_sink_on_uv
+     - within 10 uV (hold_sink_turn_on)
+     - 0.52
+     - 2.28
+     - 0.25
+     - 0.52
+     - 2.50
+     - met
+   * - mirror_input_off_pa and _on_pa
+     - within 2.75 pA (sink_mirror_input_off, _on)
+     - 0.002
+     - 0.55
+     - 0.004
+     - 0.002
+     - 0.55
+     - met
+   * - hold_11n_gate_below_vdda_v
+     - 0.5 V (architecture, Blocks, not a row)
+     - 0.678
+     - 0.470
+     - 0.578
+     - 0.678
+     - 0.470
+     - short at both 70 C crossings

@@ -189,37 +189,19 @@ is within 1 mV of its settled bias 159 to 170 us after wake, and the first conve
 period reaches the counter 153 to 154 us after wake (Results below), both within the 300
 us of the specification. A reading taken then is not correct yet, because the converter
 also counts the recharge. The wake bench also gives when the selected electrode's
-recharge falls below 1 % and 0.1 % of its 550 nA reading:
+recharge falls below 1 % and 0.1 % of its 550 nA reading. In a run at tt (wake bench,
+extracted core, commit 20f0bc8 with the two figures added, before the replica detector)
+the recharge fell below 1 % 1.51 ms after wake and below 0.1 % after 2.39 ms, beside a
+bias settle of 160 us and a first count at 153 us. The recharge peaks at 18.7 uA about
+149 us after wake, falls with 130 to 200 us, changes sign at 1.69 ms and reaches -1.3 nA
+(0.24 % of the reading) at 1.92 ms, and that reversed tail sets the 0.1 % time. The ss
+and ff corners were not measured, and the CI run of 6299e1c timed out in this bench.
 
-.. list-table::
-   :header-rows: 1
-
-   * - After wake
-     - tt
-     - ss
-     - ff
-   * - bias within 1 mV (wake_bias row, 300 us)
-     - WB_TT
-     - WB_SS
-     - WB_FF
-   * - first converter period counted (wake_count row, 300 us)
-     - WC_TT
-     - WC_SS
-     - WC_FF
-   * - recharge below 1 % of reading
-     - R1_TT
-     - R1_SS
-     - R1_FF
-   * - recharge below 0.1 % of reading
-     - R01_TT
-     - R01_SS
-     - R01_FF
-
-The figures come from the clean-clone CI run named under Results, with the readout core
-extracted. For a first reading within 0.1 % after a wake from 10 ms of power-down at
-1 MOhm, program a settle of SET1 at 1 MHz (settle_unit 0, 64 us a unit) or SET10 at 10 MHz
-(settle_unit 1, 102.4 us a unit). A longer power-down leaves a larger step and needs
-more. After a channel change, use the settle times of the table above.
+For a first reading within 0.1 % after a wake from 10 ms of power-down at 1 MOhm,
+program a settle of 38 at 1 MHz (settle_unit 0, 64 us a unit, 2.43 ms) or 24 at 10 MHz
+(settle_unit 1, 102.4 us a unit, 2.46 ms), from the tt run alone. A longer power-down
+leaves a larger step and needs more. After a channel change, use the settle times of the
+table above.
 
 At wake the control amplifier's first response moves the solution, and the pad bias
 against RE swings from -0.12 V to +0.73 V for about 16 us, while the working electrodes'
@@ -246,6 +228,19 @@ drawn layout, with every other cell from its schematic with estimated wire loads
 "Schematic" means every cell from its schematic. The bias row is the mean and 3 sigma of
 30 fixed-seed mismatch samples at each corner, and every other row is the nominal sample.
 The corners are tt (3.3 V, 27 C), ss (3.0 V, 0 C) and ff (3.6 V, 70 C).
+
+These figures describe the channel before the replica detector and the second output
+cascode. The clean-clone CI run of 6299e1c, which has them, ended SIGNOFF FAIL for the
+channel and SIGNOFF PASS for the drawn core. In it the least phase margin fell to 41.8,
+43.9 and 39.8 deg (tt, ss, ff) against 50 (doc/failures/loop-margin-second-cascode.rst),
+the bias row's worst 3 sigma moved to -4.68 mV at ff, and the wake, channel and linearity
+(ss) runs hit their time-outs on a machine shared with other simulations, so they gave
+no figures. Its new rows: the drawn core's sink turn-on 0.08, 0.06 and 0.24 uV (within
+10 uV), the hold sink's 0.35, 0.52 and 2.50 uV, the current beyond a 5.5 nA pad 0.011,
+0.002 and 0.55 pA in both sink states (within 2.75 pA), the readout amplifier's gain
+124.5, 126.4 and 118.7 dB at 5.5 nA and 128.3, 128.6 and 125.4 dB at 550 nA, the hold
+amplifier's 110.8, 106.6 and 108.7 dB at 11 nA, the channel change to 275 nA 1.39 ms at
+tt, and the change to 5.5 nA with a 3.4 mV high arrival not settled (1.65 % at 6.6 ms).
 
 .. list-table::
    :header-rows: 1

@@ -172,10 +172,52 @@ review thus does not occur at tt in the extracted core, and turning the sink off
 counting remains the safe order. Whether the readout sink still pulls an arriving 5.5 nA
 electrode down during settling is not shown here.
 
+Noise against its control
+-------------------------
+
+``make sink-noise`` now runs each sink state twice, with the noise and without it, and
+``scripts/figures.tcl noise_effect`` gives the difference. The run took 2178 s on two
+cores on 2026-12-25, on commit 20f0bc8 with only the bench's control added, so with the
+sink detector that was still referred to vdda (tt, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Periods in the window
+     - ``reading_error_pct``
+     - ``double_layer_pct``
+     - ``residual_pct``
+   * - control, sink 0 and 1
+     - 39 in 39.635 ms
+     - -1.590 %
+     - 0.003 %
+     - -1.593 %
+   * - noise, sink 0 and 1
+     - 36 in 39.633 ms
+     - -9.156 %
+     - -7.663 %
+     - -1.493 %
+
+The noise's effect is -7.69 % of the reading in both sink states
+(``noise_effect_sink0_pct`` and ``noise_effect_sink1_pct``). Of that, -7.66 % is the
+double layer giving up charge over the 40 ms window, which is the low-frequency noise of
+one short reading and averages out over readings, and the residual moves by +0.10 %,
+about 5 pA. That is at the 0.1 % at which we would look for a cause in the pass cutting
+off or the mirror's rectification in weak inversion. It is also the size of the
+quantisation here, since one period is 2.6 % of this reading and the two runs count over
+windows that differ by the position of their edges. A reading at 5.5 nA with a 40 ms gate
+is therefore limited by the regulators' low-frequency noise on the double layer (7.7 %
+in this draw), not by a bias from the sink or the mirror.
+
 What was not run
 ----------------
 
-Only tt and the nominal sample were run. The ss and ff corners, mismatch samples (which
+The control run was not repeated with the replica detector that now sets the sink's
+turn-on (doc/failures/readout-sink-dead-zone.rst). When the noise cuts the pass off,
+that sink takes over where the old one did not, so the sink-on state may now differ; the
+sequencer turns the sink off before counting. Only tt and the nominal sample were run.
+The ss and ff corners, mismatch samples (which
 move the mirror's source-gate voltage against the detector's trip point), other noise
 seeds and window lengths, higher cell currents, the schematic core, and a sink driven by
 the sequencer rather than a static level were not run.

@@ -22,15 +22,15 @@ shares its gate and has its source on a quarter-size copy of the mirror input, s
 carries a quarter of the pass current at every gate level without taking anything
 from the mirror input. Its current is mirrored 30 times against a 7.5 nA reference, so
 the sink is let in when the pass falls to about 1 nA. The sweep of the drawn core now
-gives 0.15 uV (tt), 0.10 uV (ss) and 0.50 uV (ff) with the electrode's 100 MOhm as
-the load (``core_sink_turn_on`` row, run on 20f0bc8 with this change in the working
-tree). The hold regulator has the same detector, with its replica's source on vdda
-like its pass, and its bus moves 0.7, 1.0 and 4.7 uV (``hold_sink_turn_on``, leaf
-schematics).
+gives 0.08 uV (tt), 0.06 uV (ss) and 0.24 uV (ff) with the electrode's 100 MOhm as the
+load (``core_sink_turn_on`` row, clean-clone CI run of 6299e1c). The hold regulator has
+the same detector, with its replica's source on vdda like its pass, and its bus moves
+0.35, 0.52 and 2.50 uV (``hold_sink_turn_on``, leaf schematics, same run).
 
 A fix that referred the detector to the pass source was considered first and dropped.
 It would have drawn the detector's 3 nA reference through the mirror, 55 % of a
 5.5 nA reading, and with the detector node held at vdda while the sink was disabled it
 would have driven the detector backwards into the mirror input. The ``sink`` bench puts
 an ammeter between mirror and pass and gives 0.011, 0.002 and 0.55 pA beyond a 5.5 nA
-pad in both sink states, the last being the sink's own off leakage at ff, 70 C.
+pad in both sink states (same run), the last being the sink's own off leakage at ff,
+70 C.

@@ -19,5 +19,7 @@ stress is largest. With vcn2 a fixed 0.5 V above vcn the gain at the top came to
 78 to 90 dB at ff.
 
 In the loop, with an AC source in series with each sense input (``sink`` bench, leaf
-schematics), the readout amplifier now has 123, 125 and 117 dB at 5.5 nA and 128, 128
-and 125 dB at 550 nA, and the hold amplifier 107, 103 and 107 dB at 11 nA (tt, ss, ff).
+schematics, clean-clone CI run of 6299e1c), the readout amplifier now has 124.5, 126.4
+and 118.7 dB at 5.5 nA and 128.3, 128.6 and 125.4 dB at 550 nA, and the hold amplifier
+110.8, 106.6 and 108.7 dB at 11 nA (tt, ss, ff). That much gain costs loop margin at
+5 nA (see the note on the loop margin after the second cascode).

@@ -23,8 +23,16 @@ sg13g2_stdcell logic on 1.2 V, from 0 to 70 C.
 
 ## Results
 
-Every figure below comes from the clean-clone `.ci/run` of commit 5dfe0fb, which ended
-SIGNOFF PASS for the channel and for the drawn core. The readout core (regulator, pass
+The readout's sink now takes over without a dead zone (a replica detector) and the
+regulators have a second output cascode (commit e5fef4c). That design is not signed off:
+the clean-clone `.ci/run` of 6299e1c ended SIGNOFF FAIL for the channel, with the least
+phase margin at 41.8, 43.9 and 39.8 deg (tt, ss, ff) against 50, and with the wake, channel
+and linearity (ss) runs timed out on a machine shared with other simulations. The drawn
+core passed. Its figures for the new rows are in the datasheet (doc/datasheet.rst,
+Results), and the open rows in `signoff/pending`.
+
+Every figure below comes from the clean-clone `.ci/run` of commit 5dfe0fb, before that
+change, which ended SIGNOFF PASS for the channel and for the drawn core. The readout core (regulator, pass
 device and mirror) is simulated from its extracted layout, every other cell from its
 xschem schematic with estimated wire loads. The bias row is the mean and 3 sigma of 30
 fixed-seed mismatch samples at each corner; every other row is the nominal sample. The
