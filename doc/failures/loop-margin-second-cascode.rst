@@ -27,3 +27,13 @@ The same CI run put the bias row's worst 3 sigma at -4.68 mV at ff, against -4.4
 before the change, so the margin to 5 mV shrank from 0.59 to 0.32 mV. The cause was not
 looked into; the new cascodes, the detector's removal from the gate and the reference
 stack all change the regulator's mismatch.
+
+One scratch data point, not committed: with the two vcn2 diodes MV1 and MV2 cut from
+20 um to 2 um wide, so that vcn2 sits lower and the second cascode does less, the loops
+bench at ff with every cell from its schematic (``signoff sim ... loops --schematic``)
+gave the readout loop at 110 MOhm 70.1 deg and the hold loop 53.0 deg, against 54.0 and
+40.3 deg for the design as committed in the same kind of run. The amplifier's gain at the
+5.5 nA gate fell from 118.7 to 105.7 dB and at the hold gate from 108.7 to 97.1 dB, and
+the sink turn-on moved from 0.25 to 1.13 uV (readout) and from 2.5 to 3.9 uV (hold). In
+both schematic runs the readout loop at 1 MOhm had only 42.4 to 42.9 deg, where the
+extracted core gives 67.6 deg, so that case needs the drawn core to judge.
