@@ -13,6 +13,7 @@
 .csparam rw={rw}
 .csparam tstop={tstop}
 .csparam change={change}
+.csparam hold_threshold={vddd / 2}
 
 vdda vdda 0 {vdd}
 vvddd vddd 0 {vddd}
@@ -54,6 +55,7 @@ xseq clk rst_n low low chan0 low
 set num_threads=1
 set numdgt=10
 save v(we2) v(dl2) @c.xcell.cdl2[i]
+save v(we1) v(dl1) v(we3) v(dl3) v(re) v(vwe) v(vref) v(hold1)
 run
 
 * reading is the faradaic current through rw2, recharge the double layer's own current
@@ -74,6 +76,29 @@ else
   let settled = change_at
 end
 print change_at cell_before cell_final ratio_end settled > channel_change.dat
+
+* held pads WE1 and WE3
+* Each double layer is taken against the set point at the operating point, since meas
+* keeps seven digits and the moves are microvolts. The bias error starts 100 ns after
+* WE1's hold switch closes, to leave out the edge itself.
+meas tran hold1_close when v(hold1)=$&hold_threshold rise=1 td=$&change_at
+let bias_from = hold1_close + 100n
+let set_point = v(vwe)[0] - v(vref)[0]
+let layer1 = v(we1) - v(dl1) - set_point
+let layer3 = v(we3) - v(dl3) - set_point
+let bias1 = abs(v(we1) - v(re) - v(vwe) + v(vref))
+let bias3 = abs(v(we3) - v(re) - v(vwe) + v(vref))
+meas tran layer1_before avg layer1 from=80u to=99u
+meas tran layer1_max max layer1 from=$&change_at to=$&tstop
+meas tran layer1_min min layer1 from=$&change_at to=$&tstop
+meas tran layer3_before avg layer3 from=80u to=99u
+meas tran layer3_max max layer3 from=$&change_at to=$&tstop
+meas tran layer3_min min layer3 from=$&change_at to=$&tstop
+meas tran bias1_max max bias1 from=$&bias_from to=$&tstop
+meas tran bias3_max max bias3 from=$&bias_from to=$&tstop
+print hold1_close layer1_before layer1_max layer1_min bias1_max >> channel_change.dat
+print layer3_before layer3_max layer3_min bias3_max >> channel_change.dat
+
 set wr_singlescale
 set wr_vecnames
 wrdata channel_change_trace.dat recharge reading

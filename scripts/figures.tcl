@@ -134,10 +134,28 @@ proc figures::wake {values} {
     print recharge_01pct_us [expr {1e6 * ($below_01pct - $wake)}]
 }
 
-# settle after a channel change to 0.1 % of reading, and the step the electrode took
+# settle after a channel change to 0.1 % of reading, the step the electrode took, and how
+# far the held pads WE1 and WE3 moved
 proc figures::channel_change {values} {
     lassign [need $values change_at cell_before cell_final ratio_end settled] \
         change before final ratio settled
+
+    # The held pads are printed before the settle check, so that a short run that ends
+    # before the arriving electrode has settled still gives them.
+    lassign [need $values hold1_close] close
+    if {$close < $change} {
+        error "figures: WE1's hold switch closes before the change"
+    }
+    set held {}
+    foreach pad {1 3} {
+        lappend held $pad {*}[need $values layer${pad}_before layer${pad}_max layer${pad}_min bias${pad}_max]
+    }
+    foreach {pad layer_before high low bias} $held {
+        set moves [list [expr {1e6 * ($high - $layer_before)}] [expr {1e6 * ($layer_before - $low)}]]
+        print held_layer_we${pad}_uv [largest $moves]
+        print held_bias_we${pad}_mv [expr {1000.0 * $bias}]
+    }
+
     if {$ratio >= 1e-3} {
         error "figures: recharge is still [format %.3g [expr {100.0 * $ratio}]] % of reading at the end"
     }

@@ -74,9 +74,43 @@ test change-known {settle time and step of a channel change} -body {
     list [figure $output change_settle_us] [figure $output change_step_mv]
 } -result {3000 -2.4}
 
+# the held pads are still printed
 test change-unsettled {recharge above 0.1 % at the end of the run fails} -body {
     figures::main channel_change [file join $cases figures_change_unsettled.dat]
-} -returnCodes error -match glob -result {figures: recharge is still*}
+} -returnCodes error -match glob -result {figures: recharge is still*} -output {held_layer_we1_uv = 12
+held_bias_we1_mv = 1.5
+held_layer_we3_uv = 8
+held_bias_we3_mv = 0.4
+}
+
+# Both double layers 4 uV below the set point before the change. After it WE1's rises by
+# at most 12 uV and WE3's falls by at most 8 uV, and from 100 ns after WE1's hold switch
+# closes their bias errors reach 1.5 and 0.4 mV.
+test change-held-known {double-layer moves and bias errors of the held pads} -body {
+    set output [run_figures channel_change [file join $cases figures_change.dat]]
+    list [figure $output held_layer_we1_uv] [figure $output held_layer_we3_uv] \
+        [figure $output held_bias_we1_mv] [figure $output held_bias_we3_mv]
+} -result {12 8 1.5 0.4}
+
+test change-held-layer1-missing {a run without WE1's double-layer maximum fails} -body {
+    figures::main channel_change [file join $cases figures_change_no_layer1.dat]
+} -returnCodes error -result {figures: measurement layer1_max is missing}
+
+test change-held-layer3-missing {a run without WE3's double-layer minimum fails} -body {
+    figures::main channel_change [file join $cases figures_change_no_layer3.dat]
+} -returnCodes error -result {figures: measurement layer3_min is missing}
+
+test change-held-bias1-missing {a run without WE1's bias error fails} -body {
+    figures::main channel_change [file join $cases figures_change_no_bias1.dat]
+} -returnCodes error -result {figures: measurement bias1_max is missing}
+
+test change-held-bias3-missing {a run without WE3's bias error fails} -body {
+    figures::main channel_change [file join $cases figures_change_no_bias3.dat]
+} -returnCodes error -result {figures: measurement bias3_max is missing}
+
+test change-held-early {WE1's hold switch closing before the change fails} -body {
+    figures::main channel_change [file join $cases figures_change_hold_early.dat]
+} -returnCodes error -result {figures: WE1's hold switch closes before the change}
 
 # readout gate 2.45 V and hold gate 2.80 V on 3.3 V: margins 550 and 200 mV
 test margin-known {the least distance from the swing limits} -body {
