@@ -497,8 +497,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} -420 310 0 0 {name=MCA2
 l=4u
-w=40u
-ng=4
+w=20u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -513,8 +513,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 310 0 1 {name=MCB2
 l=4u
-w=40u
-ng=4
+w=20u
+ng=2
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -665,7 +665,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} -960 0 0 0 {name=MV1
 l=4u
-w=20u
+w=2u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -673,7 +673,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} -960 200 0 0 {name=MV2
 l=4u
-w=20u
+w=2u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -1058,14 +1058,17 @@ C {lab_pin.sym} 2040 200 0 1 {name=l71 lab=vssa}
 T {second n cascodes, share
 the drop near the top of
 the swing, where one
-cascode cut the gain} -290 325 0 0 0.2 0.2 {}
+cascode cut the gain;
+half width keeps the gate
+node light for 5 nA margin} -290 325 0 0 0.2 0.2 {}
 T {n cascodes
 weak inversion
 L 4u for ro} -290 435 0 0 0.2 0.2 {}
-T {vcn2, two p diodes
-below vdda, low enough
-at ss and 3.0 V for
-the wake} -930 38 0 0 0.2 0.2 {}
+T {vcn2, two narrow p diodes
+below vdda, low so that
+the second cascode acts
+near the top of the swing
+and keeps the loop margin} -930 38 0 0 0.2 0.2 {}
 T {own well
 on v1} -850 238 0 0 0.2 0.2 {}
 T {vcn2 sink

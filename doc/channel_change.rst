@@ -98,9 +98,51 @@ Attempts
    with one electrode settled in 3.7 ms and 4.3 ms at tt, ss and ff, but in the channel
    the recharge is 1.6 % and 0.34 % at 6.6 ms (the table above).
 
-The remaining step is the readout loop at 5.5 nA (a faster amplifier output or a zero
-below its crossover), which was not attempted. The row ``channel_change_settle_5n5``
-runs the 3.4 mV high case in CI and stands in ``signoff/pending`` with these figures.
+4. Loop margin restored (vcn2 lower, half-width second cascodes, doc/failures
+   on the loop margin after the second cascode): the readout loop at 110 MOhm has
+   51.7 deg at tt instead of 41.8, but the 3.4 mV high case still has 2.2 % of its
+   reading as recharge at 6.6 ms. The sink drains the step in 1.5 ms, bursts of up to
+   0.7 uA follow until about 3.4 ms, and the loop then rings with a period near 3 ms,
+   crossing zero at about 4.8 and 5.9 ms (tt, ``signoff sim`` of the channel_change
+   bench on the tree of the fix, extracted core).
+
+The row ``channel_change_settle_5n5`` runs the 3.4 mV high case in CI and stands in
+``signoff/pending`` with these figures.
+
+Held pads
+---------
+
+The bench also reads the two held electrodes, WE1 after it joins the hold bus and WE3
+throughout. ``held_layer`` is the largest move of a held double layer from its value
+just before the change, and ``held_bias`` the largest bias error of the held pad from
+100 ns after WE1's hold switch closes to the end of the run. The hold switches carry
+half-size dummies and slowed gate edges. Both runs are ``signoff sim`` of the
+channel_change bench at tt on the tree of the loop-margin fix, extracted core.
+
+.. list-table:: Held pads during a channel change, tt
+   :header-rows: 1
+
+   * - Case
+     - held_layer WE1
+     - held_layer WE3
+     - held_bias WE1
+     - held_bias WE3
+   * - 275 nA, nominal, 4.1 ms
+     - 7.5 uV
+     - 7.6 uV
+     - 0.22 mV
+     - 0.22 mV
+   * - 5.5 nA, WE2 arriving 3.4 mV high, 6.6 ms
+     - 20.7 uV
+     - 18.4 uV
+     - 2.49 mV
+     - 2.49 mV
+
+The two held pads share the hold bus, so their bias figures are equal. In the stepped
+case the bus moves by 2.49 mV, ten times as much as in the nominal one. WE1 and WE2 are
+both on the force bus for one clock cycle before WE1 leaves, so WE1's pad may take part
+of WE2's 3.4 mV step with it to the hold bus; the traces that would show this were not
+saved, so this is not confirmed. It stays within the 5 mV of the bias row.
 
 Mismatch draws, before the replica detector
 -------------------------------------------
@@ -174,5 +216,5 @@ Not run
 
 ``make channel-change`` over the 150 mismatch draws was not rerun on the new detector;
 the electrode steps above stand for its 3 sigma samples. Runs longer than 6.6 ms at
-5.5 nA, the nominal sample at ss and ff, and the held pads' double layers during the
-change were not run.
+5.5 nA and the nominal sample at ss and ff were not run. The held pads were run at tt
+only, in the two CI cases.

@@ -253,9 +253,9 @@ switch and one clean-clone CI run. The rows below continue the numbering.
        own double layers, shared with the leaving electrode through the hold bus, were not
        measured.
      - moderate
-     - The held pads' double layers and bias after a 100 ns blanking to be measured in the
-       channel-change bench, and the hold switch's injection cut with half-size dummies
-       where no row pays for it. Not built yet; both stand in ``signoff/pending``.
+     - The channel-change bench reads the held pads' double layers and bias after a 100 ns
+       blanking. The hold switch carries half-size dummies on both sides and slowed gate
+       edges, with the switch's own resistance unchanged.
      - ``make channel-change`` and the channel bench's ``hold_excursion`` stretch row
    * - 26
      - The sink-noise bench read its mean against the design gain, so its residual held the

@@ -20,8 +20,8 @@ set devices {
     MNB4  nmos  10   10    1   fb3    bf     vssa   vssa
     MCA   nmos  40    4    4   ca     vcn    fa     vssa
     MCB   nmos  40    4    4   cb     vcn    fb     vssa
-    MCA2  nmos  40    4    4   na     vcn2   ca     vssa
-    MCB2  nmos  40    4    4   gate   vcn2   cb     vssa
+    MCA2  nmos  20    4    2   na     vcn2   ca     vssa
+    MCB2  nmos  20    4    2   gate   vcn2   cb     vssa
     MPA   pmos  40    2    4   na     vcp    pa     vdda
     MPB   pmos  40    2    4   gate   vcp    pb     vdda
     MTA   pmos  20    5    2   pa     na     vdda   vdda
@@ -39,8 +39,8 @@ set devices {
     MNS   nmos  20    8    2   vcp    bn     vssa   vssa
     MCP1  pmos  10    1    1   vcp    vcp    p1     vdda
     MCP2  pmos   1    4    1   p1     vcp    vdda   vdda
-    MV1   pmos  20    4    1   v1     v1     vdda   vdda
-    MV2   pmos  20    4    1   vcn2   vcn2   v1     v1
+    MV1   pmos   2    4    1   v1     v1     vdda   vdda
+    MV2   pmos   2    4    1   vcn2   vcn2   v1     v1
     MVS   nmos  10    8    1   vcn2   bn     vssa   vssa
     MDN   nmos   0.5  1    1   det    det    vssa   vssa
     MDM   nmos  15    1    3   xd     det    vssa   vssa
