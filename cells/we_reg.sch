@@ -497,8 +497,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} -420 310 0 0 {name=MCA2
 l=4u
-w=20u
-ng=2
+w=40u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -513,8 +513,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 310 0 1 {name=MCB2
 l=4u
-w=20u
-ng=2
+w=40u
+ng=4
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -1058,9 +1058,7 @@ C {lab_pin.sym} 2040 200 0 1 {name=l71 lab=vssa}
 T {second n cascodes, share
 the drop near the top of
 the swing, where one
-cascode cut the gain;
-half width keeps the gate
-node light for 5 nA margin} -290 325 0 0 0.2 0.2 {}
+cascode cut the gain} -290 325 0 0 0.2 0.2 {}
 T {n cascodes
 weak inversion
 L 4u for ro} -290 435 0 0 0.2 0.2 {}
@@ -1103,3 +1101,42 @@ spiceprefix=X
 C {lab_pin.sym} 2220 100 0 1 {name=l90 lab=vssa}
 T {ylim gate load, keeps its
 edge slow when MSW opens} 2180 150 0 0 0.2 0.2 {}
+N -400 1370 -400 1330 {lab=fa}
+C {lab_pin.sym} -400 1330 0 0 {name=lmkad lab=fa}
+N -440 1400 -480 1400 {lab=fa}
+N -480 1400 -480 1350 {lab=fa}
+N -480 1350 -400 1350 {lab=fa}
+N -400 1430 -400 1470 {lab=vssa}
+C {lab_pin.sym} -400 1470 0 0 {name=lmkas lab=vssa}
+N -400 1400 -320 1400 {lab=vssa}
+C {lab_pin.sym} -320 1400 0 1 {name=lmkab lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} -420 1400 0 0 {name=MKA
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 240 1370 240 1330 {lab=fb}
+C {lab_pin.sym} 240 1330 0 0 {name=lmkbd lab=fb}
+N 200 1400 160 1400 {lab=fb}
+N 160 1400 160 1350 {lab=fb}
+N 160 1350 240 1350 {lab=fb}
+N 240 1430 240 1470 {lab=vssa}
+C {lab_pin.sym} 240 1470 0 0 {name=lmkbs lab=vssa}
+N 240 1400 320 1400 {lab=vssa}
+C {lab_pin.sym} 320 1400 0 1 {name=lmkbb lab=vssa}
+C {sg13g2_pr/sg13_hv_nmos.sym} 220 1400 0 0 {name=MKB
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+T {fold clamps, off at the
+operating point, take the
+tail's excess while the sinks
+are weak (start-up, gmin
+stepping)} -370 1500 0 0 0.2 0.2 {}

@@ -98,13 +98,14 @@ Attempts
    with one electrode settled in 3.7 ms and 4.3 ms at tt, ss and ff, but in the channel
    the recharge is 1.6 % and 0.34 % at 6.6 ms (the table above).
 
-4. Loop margin restored (vcn2 lower, half-width second cascodes, doc/failures
-   on the loop margin after the second cascode): the readout loop at 110 MOhm has
+4. Loop margin restored (vcn2 lower, half-width second cascodes, see "Loop margin
+   after the second output cascode"): the readout loop at 110 MOhm has
    51.7 deg at tt instead of 41.8, but the 3.4 mV high case still has 2.2 % of its
    reading as recharge at 6.6 ms. The sink drains the step in 1.5 ms, bursts of up to
    0.7 uA follow until about 3.4 ms, and the loop then rings with a period near 3 ms,
    crossing zero at about 4.8 and 5.9 ms (tt, ``signoff sim`` of the channel_change
-   bench on the tree of the fix, extracted core).
+   bench on 6582e0b, extracted core). That regulator was set back to full-width
+   cascodes afterwards, because its operating point failed at ss.
 
 The row ``channel_change_settle_5n5`` runs the 3.4 mV high case in CI and stands in
 ``signoff/pending`` with these figures.
@@ -117,7 +118,7 @@ throughout. ``held_layer`` is the largest move of a held double layer from its v
 just before the change, and ``held_bias`` the largest bias error of the held pad from
 100 ns after WE1's hold switch closes to the end of the run. The hold switches carry
 half-size dummies and slowed gate edges. Both runs are ``signoff sim`` of the
-channel_change bench at tt on the tree of the loop-margin fix, extracted core.
+channel_change bench at tt on 6582e0b, extracted core.
 
 .. list-table:: Held pads during a channel change, tt
    :header-rows: 1

@@ -20,8 +20,8 @@ set devices {
     MNB4  nmos  10   10    1   fb3    bf     vssa   vssa
     MCA   nmos  40    4    4   ca     vcn    fa     vssa
     MCB   nmos  40    4    4   cb     vcn    fb     vssa
-    MCA2  nmos  20    4    2   na     vcn2   ca     vssa
-    MCB2  nmos  20    4    2   gate   vcn2   cb     vssa
+    MCA2  nmos  40    4    4   na     vcn2   ca     vssa
+    MCB2  nmos  40    4    4   gate   vcn2   cb     vssa
     MPA   pmos  40    2    4   na     vcp    pa     vdda
     MPB   pmos  40    2    4   gate   vcp    pb     vdda
     MTA   pmos  20    5    2   pa     na     vdda   vdda
@@ -42,6 +42,8 @@ set devices {
     MV1   pmos   2    4    1   v1     v1     vdda   vdda
     MV2   pmos   2    4    1   vcn2   vcn2   v1     v1
     MVS   nmos  10    8    1   vcn2   bn     vssa   vssa
+    MKA   nmos   1    1    1   fa     fa     vssa   vssa
+    MKB   nmos   1    1    1   fb     fb     vssa   vssa
     MDN   nmos   0.5  1    1   det    det    vssa   vssa
     MDM   nmos  15    1    3   xd     det    vssa   vssa
     MRF1  pmos   0.3 10    1   xd     ib     rf1    vdda
@@ -104,7 +106,7 @@ set left_blocks {
 }
 set right_blocks {
     {folding nmos vssa {{stack {MNA4 MNA3 MNA2 MNA1} stack {MNB1 MNB2 MNB3 MNB4}}}}
-    {ncasc   nmos vssa {{device MND device MCA device MCB device MNS}
+    {ncasc   nmos vssa {{device MND device MKA device MCA device MCB device MKB device MNS}
                         {device MCA2 device MCB2}}}
     {nsmall  nmos vssa {{stack {MNF1 MNF2 MNF3 MNF4} device MCN1 device MCN2 device MDN device MDM}
                         {device MSINK device MYD device MYB device MSW device MCY device MYS device MYP device MXS device MXP

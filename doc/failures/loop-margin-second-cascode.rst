@@ -16,26 +16,23 @@ mirror diode in its source, has only about 75 nS, so the loop crosses over below
 phase. Before the change the output resistance was some hundred times lower, the
 amplifier's pole sat near the crossover, and the loop was closer to first order. The
 channel-change runs show the same loop as a mode near 430 Hz with a damping of about
-0.37 (doc/channel_change.rst).
+0.37 (see "Channel change over mismatch").
 
 The same CI run put the bias row's worst 3 sigma at -4.68 mV at ff, against -4.41 mV
 before the change, so the margin to 5 mV shrank from 0.59 to 0.32 mV. The cause was not
 looked into; the new cascodes, the detector's removal from the gate and the reference
 stack all change the regulator's mismatch.
 
-Fix
----
+Attempts
+--------
 
 The sink's turn-on needs the gain only to about 82 dB (the gate moves about 120 mV
 between the pass at 5.5 nA and at 1 nA, and the row allows 10 uV), so the second cascode
-now does less. Its gate vcn2 hangs from two 2 um / 4 um PMOS diodes instead of 20 um
-ones, so it sits lower, and MCA2 and MCB2 are 20 um wide in two fingers instead of 40 um
-in four, which takes drain and overlap capacitance off the gate node. The amplifier
-still integrates at 5 nA, but less of it is left below the loop's crossover.
-
-We tried four versions, each with the loops bench on the drawn core (``signoff sim
-signoff/maumuxstat.toml loops``, working tree of this change) and the bias bench at ff
-over its 30 samples. The gains are from the sink bench (leaf schematics).
+can do less. We tried to lower its gate vcn2, which hangs from two PMOS diodes below
+vdda, and to take capacitance off the gate node. Each version ran the loops bench on the
+drawn core (``signoff sim signoff/maumuxstat.toml loops``, working trees of 4c301be and
+6582e0b) and the bias bench at ff over its 30 samples. The gains are from the sink bench
+(leaf schematics).
 
 .. list-table::
    :header-rows: 1
@@ -45,7 +42,7 @@ over its 30 samples. The gains are from the sink bench (leaf schematics).
      - bias_error at ff, 3 sigma
      - Gain at 5.5 nA, tt / ss / ff
      - Gain at the hold gate, tt / ss / ff
-   * - as in 6299e1c (CI run)
+   * - 20 um diodes, as in 6299e1c (CI run)
      - 41.8 / 43.9 / 39.8 deg
      - -4.68 mV
      - 124.5 / 126.4 / 118.7 dB
@@ -53,8 +50,8 @@ over its 30 samples. The gains are from the sink bench (leaf schematics).
    * - 2 um diodes
      - 48.4 / 57.2 / 52.6 deg
      - -4.92 mV
-     - 111.4 / not run / 105.7 dB (ff schematic)
-     - 93.9 / not run / 97.1 dB
+     - 111.4 / 105.5 / 105.8 dB
+     - 93.9 / 89.8 / 97.1 dB
    * - 2 um diodes, half-width second cascodes and p cascodes
      - 54.1 / 58.7 / 56.6 deg
      - -5.25 mV
@@ -65,21 +62,37 @@ over its 30 samples. The gains are from the sink bench (leaf schematics).
      - not run
      - 113.6 / 112.4 / 108.0 dB
      - 96.6 / 93.0 / 99.3 dB
-   * - 2 um diodes, half-width second cascodes (built)
-     - 51.7 / SSPM / 55.0 deg
+   * - 2 um diodes, half-width second cascodes (6582e0b)
+     - 51.7 / no value / 55.0 deg
      - -4.60 mV
      - 110.6 / 98.0 / 104.9 dB
      - 93.2 / 87.8 / 96.3 dB
+   * - vcn2 from one long NMOS diode fed 0.25 uA (0.5 um / 20 um and 1 um / 10 um)
+     - not run
+     - not run
+     - 83.0 / 95.9 / 64.6 dB and 66.7 / 68.8 / 58.0 dB
+     - 73.0 / 86.9 / 61.2 dB and 62.9 / 67.6 / 55.8 dB
 
-The least margin is the readout loop at 110 MOhm at tt and ff, 51.7 and 55.0 deg, with
-the readout loop at 1 MOhm now at 63.1 and 61.9 deg. Halving the p cascodes MPA and MPB as
-well gave 2 to 3 deg more but widened the hold regulator's offset spread at ff from 1.05
-to 1.36 mV over the same 30 draws, so they keep 40 um. We did not look into why.
+The half-width versions meet 50 deg, but they fail elsewhere. With the p cascodes halved
+too, the bias row misses at ff. With only the second cascodes halved (commit 6582e0b),
+the channel's operating point fails at ss, 3.0 V and 0 C, with the electrodes at
+110 MOhm. Dynamic gmin stepping, true gmin stepping and source stepping all fail there,
+and the transient op stops with "timestep too small". An op at a fixed gshunt of 1e-12 S
+converges, and from its node voltages as nodesets the op converges at gshunt 0 in 36
+iterations, so a solution exists and the path to it is what fails. At that solution vcn2
+sits only 73 mV above vcn, so the first n cascodes work with 44 mV across them. A vcn2
+fed twice the current through diodes twice as wide failed the same way. The NMOS-referred
+vcn2 keeps the first cascodes out of triode but leaves the second one the whole drop near
+the top of the swing, and the gain falls to 58 to 96 dB.
 
-Two things are left. With vcn2 lower at ss the hold amplifier has 87.8 dB at its 11 nA
-gate against the 90 dB budget. Over a 2 V output range that is under 0.1 mV at the hold
-bus, and no row of the specification moves. The bias row's worst 3 sigma is 4.60 mV at
-ff, against 4.41 mV before the second cascode. The readout regulator's spread at ff grew
-from 1.01 to 1.15 mV with the 2 um diodes in every version, and we did not find the
-device that carries it. Both stand in ``signoff/pending``.
-
+The design keeps the 2 um diodes with full-width cascodes, the second row of the table,
+with the fold clamps of the operating-point note added (48.2 / 57.0 / 52.6 deg in the
+loops bench with the clamps, from that note). The phase_margin row misses at tt by
+1.8 deg and stands in ``signoff/pending``, as does the hold amplifier's 89.8 dB at ss.
+With the clamps the bias row gives -4.38 mV at 3 sigma at ff (30 samples, ``signoff sim``
+on the working tree of the commit that adds them), but the clamps shift the mismatch
+draws of every device after them, so these are not the same 30 circuits as before.
+Halving the p cascodes widened the hold regulator's offset spread at ff from 1.05 to
+1.36 mV over the same 30 draws, and we did not look into why. The readout regulator's
+spread at ff grew from 1.01 to 1.15 mV with the 2 um diodes in every version, and we did
+not find the device that carries it.

@@ -88,6 +88,115 @@ bias benches keep their cost: 233 s for the loops bench at tt, and 10 to 19 s a 
 sample over tt, ss and ff (``signoff sim`` with three samples, commit 20f0bc8, extracted
 core, same figures as before).
 
+Fold clamps
+-----------
+
+With the narrow vcn2 diodes (MV1 and MV2 at 2 um) the regulator loop bench's first op took
+1511 iterations at tt. Ops at a fixed gshunt in scratch copies of that bench (schematic)
+show where the current goes. Each PSP instance has seven internal nodes, its internal gate
+among them, so the stepped conductance also draws current out of every gate net. At 1e-7 S
+the ten gates on ib add about 2.2 uA to its 1 uA and the tail carries 6.6 uA, while the
+twelve gates on bf and the replica's inner nodes take 1.3 uA of the 1.7 uA that MF3 then
+delivers and leave each stack 1.9 uA. The tail gains more than the sinks lose, and fa and
+fb sit at 2.5 V.
+
+We added a diode-connected 1 um / 1 um NMOS from each folding node to vssa (MKA on fa,
+MKB on fb). At the operating point fa and fb sit near 0.37 V, and each clamp leaks
+0.24 nA at tt and 27 C and 7.8 nA at ff, 3.6 V and 70 C, against 2.2 uA in each stack
+(regulator loop bench, schematic). While the sinks carry less than the tail, the clamps
+take the difference and hold fa and fb near 1 V instead of at the tail. The cascodes then
+keep some current and the loop closes over a range of gmin rather than in one jump. In
+the layout the clamps sit beside MCA and MCB in the ncasc row, which keeps the core at
+38816 um2.
+
+Other changes were tried in the same scratch decks and left out:
+
+- A replica fed 2 uA (MF3 8 um wide, replica as wide as the stacks) keeps the sinks above
+  the tail but still took 873 iterations, and costs 1.5 uA.
+- A 1 um / 1 um NMOS from na to ca with its gate on vcn, a start path past MCA2 while vcn2
+  is low, made the channel's op fail at ss, 3.0 V and 0 C, where vcn2 is low enough for
+  that path to conduct. The same path past MCB2 onto the gate cost the readout loop
+  0.37 degrees of phase margin (schematic readout, 110 MOhm, 12 uF).
+- PMOS clamps in their own wells gave about the same counts, and 1 um / 10 um clamps gave
+  more.
+
+.. list-table:: Op iterations before and after the clamps, scratch copies of the decks with the schematic readout
+   :header-rows: 1
+
+   * - Deck
+     - Corner
+     - Before
+     - After
+   * - regulator loop bench, first op (27 C, 3.3 V)
+     - tt, ss, ff
+     - 1511, 1475, 1225
+     - 710, 742, 624
+   * - loops bench
+     - tt, ss, ff
+     - 1519, 1656, 1453
+     - 931, 1515, 1232
+   * - bias bench, samples 1 to 3
+     - tt
+     - 1556 to 1678
+     - 875 to 1077
+   * - bias bench, samples 1 to 3
+     - ss
+     - 1688 to 2011
+     - 1234 to 1571
+   * - bias bench, samples 1 to 3
+     - ff
+     - 1333 to 1480
+     - 1086 to 1159
+
+Note that the added devices shift the mismatch draws of every device after them, so a
+bias sample is not the same circuit before and after. The path is also sensitive to small
+changes. A clamp and start path together failed at ss, as said above, although each alone
+converged there.
+
+.. list-table:: ``signoff sim`` and ``signoff run`` on 4c301be with the narrow vcn2 diodes, extracted core, before and after the clamps
+   :header-rows: 1
+
+   * - Run
+     - Before
+     - After
+   * - loops at tt, wall time
+     - 258 s
+     - 153 s
+   * - loops at tt, phase_margin_deg (readout, 110 MOhm, 12 uF)
+     - 48.37
+     - 48.21
+   * - loops at ss and ff, wall time
+     - not run
+     - 280 s and 183 s
+   * - loops at ss and ff, phase_margin_deg
+     - not run
+     - 57.03 and 52.55
+   * - bias, three samples at each of tt, ss and ff, wall time
+     - 93 s
+     - 78 s
+   * - bias_error, 3 sigma of three samples (limit 5 mV)
+     - -8.23 mV, missed
+     - -7.05 mV, missed
+   * - sink, readout_gain_5n5_db at tt, ss, ff
+     - 111.40, 105.50, 105.75
+     - 111.39, 105.49, 105.58
+   * - sink, readout_gain_550n_db at tt, ss, ff
+     - 127.73, 106.94, 124.91
+     - 127.70, 106.94, 124.40
+   * - sink, hold_gain_11n_db at tt, ss, ff
+     - 93.93, 89.84, 97.08
+     - 93.93, 89.84, 96.94
+   * - maumuxstat_core, core_sink_turn_on at ff
+     - 1.124 uV
+     - 1.144 uV
+
+At tt the readout loop at 1 MOhm gained 0.3 degrees, the hold and control-amplifier loops
+moved by 0.02 degrees or less, and the core's DRC, LVS and bias rows passed in both runs.
+The wall times come from a machine shared with other simulations. The clamps cut the
+stepping but do not remove it. The failed steps left in the regulator lie between 1e-7 and
+3e-7 S, where vcn2 comes up from below 0.6 V, and the rest lie in the blocks named above,
+above 1e-6 S and near 2e-9 S.
+
 Wake bench
 ----------
 
@@ -156,7 +265,6 @@ The bias settle is read where the held pads' error, creeping at about 6 uV/us, c
 1 mV, so a microsecond's shift of the converter's activity after wake moves it by a few
 microseconds.
 
-Neither fix is in the product yet. The regulator's start is to be mended in the
-regulator itself, and the wake bench's gated clock moves bias_settle_us and
+The wake bench's gated clock is not in the product yet. It moves bias_settle_us and
 count_start_us by 1 to 4 us, which the next CI run must show before it replaces the
 bench.
