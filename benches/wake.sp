@@ -19,9 +19,30 @@ xch we1 we2 we3 re ce vref vwe ibias fout
 * logic inputs: clk 1 MHz, WE1 selected, settle 2 x 64 cycles, one converter period a
 * result, power-down from 300 us to 10.305 ms
 vclock_rate rate 0 1
-aclock rate clk clock
+aclock rate clk_free clock
 .model clock d_osc(cntl_array=[0 1] freq_array=[1meg 1meg] duty_cycle=0.5 init_phase=180
 + rise_delay=1n fall_delay=1n)
+
+* The sequencer is clocked only while it has work: up to its power-down, and from 10 us
+* before wake until it has counted. Its flops hold their state in between, where a
+* running clock would move no output either, so the solver can take 10 us steps through
+* the power-down and the recharge. The gate opens and closes in the low half of a cycle.
+vclock_on clock_on 0 pwl(0 1 312.75u 1 312.751u 0 10294.75u 0 10294.751u 1
++ 10470.75u 1 10470.751u 0)
+aclock_on [clock_on] [d_clock_on] clock_on_bridge
+.model clock_on_bridge adc_bridge(in_low=0.5 in_high=0.5)
+aclock_gate [clk_free d_clock_on] clk clock_gate
+.model clock_gate d_and(rise_delay=1p fall_delay=1p)
+
+* Where the clock runs, breakpoints every 1 us keep each step within one Verilog tick,
+* since the Icarus shim cannot go back further when ngspice rejects a step. They go on to
+* 400 us after wake, past the bias settle, which is then read on the same grid as with a
+* 1 us step. They sit half a cycle from the rising clock edges. The shim lets Icarus run
+* only in whole ticks, so an edge just after a time point on the whole microsecond is not
+* acted on until the next tick, and every output would come a cycle late.
+vgrid_active grid_active 0 pulse(0 1 0.5u 1u 1u 1u 4u 79)
+vgrid_wake grid_wake 0 pulse(0 1 10294.5u 1u 1u 1u 4u 103)
+
 * rst_n rises and falls again before it is released. A reset held from time zero gives
 * the flops clocked by the converter no edge, since d_cosim passes Icarus changes only,
 * and the Gray counter would stay unknown.
@@ -35,16 +56,18 @@ vhigh high 0 {vddd}
 * The operating point reads WE1 with the converter in reset, and the sequencer takes
 * over at 30 us, once it has woken the channel into the same state. With a gate of one
 * period, valid rises on the first converter period that the Gray counter has passed
-* through its synchroniser. The converter is stopped 165 us after wake, once it has
-* counted, since it takes no part in the bias recovery that the rest of the run watches.
+* through its synchroniser. The converter is stopped 156 us after wake, a few cycles
+* after valid rises, since it takes no part in the bias recovery and the recharge that
+* the rest of the run watches. At the wake recharge it runs near 3 MHz, and every period
+* costs about 500 steps.
 xseq clk rst_n pd_req low low low
 + low low low low low low low low low low high low low low fout
 + sel1 sel2 sel3 hold1 hold2 hold3 park on run sink valid 0 sequencer_cosim start=1
-+ handover=30u run_until=10.47m
++ handover=30u run_until=10.461m
 
 * The run goes on 3 ms after wake, since WE1's recharge takes about 2.4 ms to fall below
 * 0.1 % of its reading.
-.tran 20n 13.3m 0 1u
+.tran 20n 13.3m 0 10u
 
 .control
 set num_threads=1

@@ -265,6 +265,82 @@ The bias settle is read where the held pads' error, creeping at about 6 uV/us, c
 1 mV, so a microsecond's shift of the converter's activity after wake moves it by a few
 microseconds.
 
-The wake bench's gated clock is not in the product yet. It moves bias_settle_us and
-count_start_us by 1 to 4 us, which the next CI run must show before it replaces the
+The wake bench now has the gated clock, on its run to 13.3 ms with the recharge figures.
+The recharge needs no clock, because the converter has stopped and the sequencer stays
+in its measure state with WE1 selected, where no output moves. The step is therefore
+capped at 10 us from the end of the clocked window to the end of the run. The breakpoints
+differ from the copy above. They lie half a cycle from the rising clock edges, and after
+wake they run to 400 us, past the bias settle. On the whole microsecond a breakpoint came
+1 ns before each rising edge and let the shim advance Icarus to that tick first, so the
+edge was acted on only at the next tick and the sequencer's outputs reached the channel
+up to a cycle late. In a scratch run at tt with the channel's logic inputs saved, that
+grid opened park at 10.325 ms where the free clock opens it at 10.324 ms, started the
+converter 1.5 us later and raised valid 2 us later, which is the 2 us that
+count_start_us moved. With the half-cycle grid the same run gives the same edges in the
+same order as the free clock, each within 0.8 us of it, and the same count_start_us.
+Note that pd_req changes within a nanosecond of a rising clock edge at 300 us and at
+10.305 ms, so the shim decides which of the two edges the sequencer acts on, in either
 bench.
+
+.. list-table:: ``signoff sim`` of the wake bench, extracted core, commit 4c301be with MV1 and MV2 at 2 um
+   :header-rows: 1
+
+   * - Run
+     - Wall time
+     - Time points
+     - bias_settle_us
+     - count_start_us
+     - active_current_ua
+     - pd_current_na
+     - recharge_1pct_us
+     - recharge_01pct_us
+   * - tt, free clock and 1 us step
+     - 1194 s
+     - 54,764
+     - 296.98
+     - 153.01
+     - 41.91
+     - 2.83
+     - 1449.8
+     - 2378.8
+   * - tt, gated clock
+     - 788 s
+     - 34,800
+     - 298.46
+     - 153.01
+     - 41.91
+     - 2.83
+     - 1447.8
+     - 2378.4
+   * - ss, gated clock
+     - 1628 s
+     - 44,186
+     - 411.08
+     - 153.01
+     - 41.72
+     - 0.131
+     - 1393.6
+     - 2584.1
+   * - ff, gated clock
+     - 538 s
+     - 28,980
+     - 179.77
+     - 153.01
+     - 42.00
+     - 18.30
+     - 1433.9
+     - 2318.9
+
+The free-clock run had the channel's logic inputs saved as well, which does not change
+the solution. The wall times come from a machine with other simulations beside them, at
+a load average between 1.5 and 9.5. The scratch run with breakpoints on the whole
+microsecond took 713 s and 30,754 time points at tt.
+
+Once the converter starts, every pad's bias rings at 1.7 to 1.9 MHz, about 20 mV at tt
+and 40 mV at ss. The ring falls below 1 mV only 298 us after wake at tt and 411 us at
+ss, which sets bias_settle_us and misses the wake_bias row at ss. At ff it has died by
+180 us. Between the converter's stop and 400 us after wake the run takes 8,634 time
+points at tt and 18,338 at ss, against 2,121 at ff, so at ss the ring costs more than
+the converter. The free-clock run at tt rings in the same way, and the gated clock does
+not cause it. The ss run, at 27 minutes, stays close to the 30 minute time-out while the
+ring lasts.
