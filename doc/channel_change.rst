@@ -105,7 +105,9 @@ Attempts
    0.7 uA follow until about 3.4 ms, and the loop then rings with a period near 3 ms,
    crossing zero at about 4.8 and 5.9 ms (tt, ``signoff sim`` of the channel_change
    bench on 6582e0b, extracted core). That regulator was set back to full-width
-   cascodes afterwards, because its operating point failed at ss.
+   cascodes afterwards, because its operating point failed at ss. With the design as
+   it is now (0ed51cd: narrow vcn2 diodes, full-width cascodes, fold clamps, 48.2 deg at
+   tt) the same case leaves 1.9 % at 6.6 ms, and the 275 nA case settles in 1.29 ms.
 
 The row ``channel_change_settle_5n5`` runs the 3.4 mV high case in CI and stands in
 ``signoff/pending`` with these figures.
@@ -118,7 +120,7 @@ throughout. ``held_layer`` is the largest move of a held double layer from its v
 just before the change, and ``held_bias`` the largest bias error of the held pad from
 100 ns after WE1's hold switch closes to the end of the run. The hold switches carry
 half-size dummies and slowed gate edges. Both runs are ``signoff sim`` of the
-channel_change bench at tt on 6582e0b, extracted core.
+channel_change bench at tt on 0ed51cd, extracted core.
 
 .. list-table:: Held pads during a channel change, tt
    :header-rows: 1
@@ -129,18 +131,18 @@ channel_change bench at tt on 6582e0b, extracted core.
      - held_bias WE1
      - held_bias WE3
    * - 275 nA, nominal, 4.1 ms
-     - 7.5 uV
      - 7.6 uV
-     - 0.22 mV
-     - 0.22 mV
+     - 7.7 uV
+     - 0.21 mV
+     - 0.21 mV
    * - 5.5 nA, WE2 arriving 3.4 mV high, 6.6 ms
-     - 20.7 uV
+     - 20.6 uV
      - 18.4 uV
-     - 2.49 mV
-     - 2.49 mV
+     - 2.41 mV
+     - 2.41 mV
 
 The two held pads share the hold bus, so their bias figures are equal. In the stepped
-case the bus moves by 2.49 mV, ten times as much as in the nominal one. WE1 and WE2 are
+case the bus moves by 2.41 mV, ten times as much as in the nominal one. WE1 and WE2 are
 both on the force bus for one clock cycle before WE1 leaves, so WE1's pad may take part
 of WE2's 3.4 mV step with it to the hold bus; the traces that would show this were not
 saved, so this is not confirmed. It stays within the 5 mV of the bias row.

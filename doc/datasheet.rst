@@ -189,18 +189,33 @@ is within 1 mV of its settled bias 159 to 170 us after wake, and the first conve
 period reaches the counter 153 to 154 us after wake (Results below), both within the 300
 us of the specification. A reading taken then is not correct yet, because the converter
 also counts the recharge. The wake bench also gives when the selected electrode's
-recharge falls below 1 % and 0.1 % of its 550 nA reading. In a run at tt (wake bench,
-extracted core, commit 20f0bc8 with the two figures added, before the replica detector)
-the recharge fell below 1 % 1.51 ms after wake and below 0.1 % after 2.39 ms, beside a
-bias settle of 160 us and a first count at 153 us. The recharge peaks at 18.7 uA about
-149 us after wake, falls with 130 to 200 us, changes sign at 1.69 ms and reaches -1.3 nA
-(0.24 % of the reading) at 1.92 ms, and that reversed tail sets the 0.1 % time. The ss
-and ff corners were not measured, and the CI run of 6299e1c timed out in this bench.
+recharge falls below 1 % and 0.1 % of its 550 nA reading.
 
-For a first reading within 0.1 % after a wake from 10 ms of power-down at 1 MOhm,
-program a settle of 38 at 1 MHz (settle_unit 0, 64 us a unit, 2.43 ms) or 24 at 10 MHz
-(settle_unit 1, 102.4 us a unit, 2.46 ms), from the tt run alone. A longer power-down
-leaves a larger step and needs more. After a channel change, use the settle times of the
+.. list-table:: Recharge after a wake from 10 ms of power-down, WE1 at 1 MOhm (wake bench, extracted core, commit 4c301be with the narrow vcn2 diodes)
+   :header-rows: 1
+
+   * - Corner
+     - Below 1 % of reading
+     - Below 0.1 % of reading
+     - First count
+   * - tt
+     - 1.45 ms
+     - 2.38 ms
+     - 153 us
+   * - ss
+     - 1.39 ms
+     - 2.58 ms
+     - 153 us
+   * - ff
+     - 1.43 ms
+     - 2.32 ms
+     - 153 us
+
+The first valid result comes about 1.3 ms before the recharge is below 1 % of the reading.
+For a first reading within 0.1 % after such a wake, program a settle of 41 at 1 MHz
+(settle_unit 0, 64 us a unit, 2.62 ms) or 26 at 10 MHz (settle_unit 1, 102.4 us a unit,
+2.66 ms), which covers the ss figure. A longer power-down leaves a larger step and needs
+more. After a channel change, use the settle times of the
 table above.
 
 At wake the control amplifier's first response moves the solution, and the pad bias

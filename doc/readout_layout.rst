@@ -58,7 +58,7 @@ centred in their block.
      - vssa
    * - right
      - ncasc
-     - MND, MCA, MCB, MNS, and MCA2, MCB2 in a second row
+     - MND, MKA, MCA, MCB, MKB, MNS, and MCA2, MCB2 in a second row
      - vssa
    * - right
      - nsmall
@@ -212,11 +212,11 @@ Every port is a label on its Metal3 trunk, at the top of the spine.
 Results
 -------
 
-From ``signoff run signoff/maumuxstat_core.toml -j 2`` on 2026-12-25 at 09:13 UTC, on
-20f0bc8-dirty, the working tree that adds the sink detector and the second cascodes to
-the schematics and to this layout. The benches ran on the extracted netlist
-(capacitance only, 1402 fF of wiring), without mismatch. The whole run took 30 s and
-ended SIGNOFF PASS.
+From ``signoff run signoff/maumuxstat_core.toml`` on 2026-12-25 on the working tree of
+0ed51cd, with the narrow vcn2 diodes and the fold clamps MKA and MKB. The benches ran on
+the extracted netlist (capacitance only) without mismatch, and the run ended SIGNOFF
+PASS. The table gives the least and greatest value over tt (3.3 V, 27 C), ss (3.0 V,
+0 C) and ff (3.6 V, 70 C).
 
 .. list-table::
    :header-rows: 1
@@ -226,13 +226,11 @@ ended SIGNOFF PASS.
    * - DRC (kit KLayout deck, front and back end and extra rules)
      - 0 errors
    * - LVS
-     - match (77 devices and 9 ports)
-   * - core_bias_error, tt (3.3 V, 27 C)
-     - -0.00028 mV
-   * - core_bias_error, ss (3.0 V, 0 C)
-     - -0.00039 mV
-   * - core_bias_error, ff (3.6 V, 70 C)
-     - -0.00027 mV
+     - match (83 devices and 9 ports)
+   * - core_bias_error
+     - -0.0034 to -0.0005 mV (worst at ss)
+   * - core_sink_turn_on
+     - 0.48 to 1.14 uV (worst at ff)
    * - fault layout_finger (first MA finger on set)
      - caught by LVS
 

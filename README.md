@@ -23,13 +23,18 @@ sg13g2_stdcell logic on 1.2 V, from 0 to 70 C.
 
 ## Results
 
-The readout's sink now takes over without a dead zone (a replica detector) and the
-regulators have a second output cascode (commit e5fef4c). That design is not signed off:
-the clean-clone `.ci/run` of 6299e1c ended SIGNOFF FAIL for the channel, with the least
-phase margin at 41.8, 43.9 and 39.8 deg (tt, ss, ff) against 50, and with the wake, channel
-and linearity (ss) runs timed out on a machine shared with other simulations. The drawn
-core passed. Its figures for the new rows are in the datasheet (doc/datasheet.rst,
-Results), and the open rows in `signoff/pending`.
+The readout's sink now takes over without a dead zone (a replica detector), and the
+regulators have a second output cascode (commit e5fef4c). The clean-clone `.ci/run` of
+6299e1c ended SIGNOFF FAIL for the channel: the least phase margin fell to 41.8, 43.9 and
+39.8 deg (tt, ss, ff) against 50, and the wake, channel and linearity (ss) runs timed out
+on a machine shared with other simulations. Since then the second cascode's gate sits
+lower, fold clamps shorten the regulator's operating point, the hold switches carry
+dummies, and the wake bench clocks its sequencer only while it has work. In `signoff sim`
+runs of that design on the drawn core the least phase margin is 48.2, 57.0 and 52.6 deg,
+still short at tt, and the bias settle after wake is 298 us at tt and 411 us at ss
+against 300 us (failure notes "Loop margin after the second output cascode" and "Slow
+operating point and wake bench"). These rows stand in `signoff/pending`, and the datasheet
+(Results) gives the figures of the new rows.
 
 Every figure below comes from the clean-clone `.ci/run` of commit 5dfe0fb, before that
 change, which ended SIGNOFF PASS for the channel and for the drawn core. The readout core (regulator, pass
@@ -70,6 +75,13 @@ and in the datasheet (doc/datasheet.rst).
 | Sequencer outputs unknown after reset (0) | 0 | | | sequencer |
 | Sequencer setup and hold slack at 10 MHz, worst of slow and fast, 5 % derate (0 ns) | 74.40 and 0.112 ns | | | flow |
 | Sequencer routing violations (0) | 0 | | | flow |
+
+After a wake from 10 ms of power-down the first count comes 153 us after wake, but the
+selected electrode's recharge (WE1 at 1 MOhm) falls below 1 % of its reading only after
+1.45, 1.39 and 1.43 ms and below 0.1 % after 2.38, 2.58 and 2.32 ms (tt, ss, ff; wake
+bench on 4c301be with the narrow vcn2 diodes, extracted core). For a first reading within
+0.1 % program a settle of 41 at 1 MHz or 26 at 10 MHz (datasheet, Power-down and wake),
+and after a channel change the settle times of the datasheet's channel-change table.
 
 The drawn core is 177.6 um by 218.6 um, clean in the kit's DRC, matched by LVS and clean
 in the project's own LU.b and wide-metal check (doc/readout_layout.rst,
