@@ -29,6 +29,13 @@ tt and ss after 20, and linearity at ss after 15. Its spec group took 2628 s and
 faults group 635 s. Outside CI, the channel change at 5.5 nA with a 3.4 mV step (the new
 row ``channel_change_settle_5n5``, 6.6 ms) took about 6 minutes.
 
+Since that run the wake bench clocks its sequencer only while it has work and takes
+10 us steps through the power-down and the recharge, and the regulator has fold clamps
+that shorten its operating point (failure note "Slow operating point and wake bench").
+In ``signoff sim`` runs on a shared machine the wake bench took 788, 1628 and 538 s at
+tt, ss and ff (4c301be with the narrow vcn2 diodes), and the loops bench 153, 280 and
+183 s. The table below is still that of 5dfe0fb.
+
 .. list-table::
    :header-rows: 1
 
