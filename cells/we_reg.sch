@@ -1063,10 +1063,9 @@ T {n cascodes
 weak inversion
 L 4u for ro} -290 435 0 0 0.2 0.2 {}
 T {vcn2, two narrow p diodes
-below vdda, low so that
-the second cascode acts
-near the top of the swing
-and keeps the loop margin} -930 38 0 0 0.2 0.2 {}
+below vdda, set low: more
+gain here costs phase
+margin at 5 nA} -930 38 0 0 0.2 0.2 {}
 T {own well
 on v1} -850 238 0 0 0.2 0.2 {}
 T {vcn2 sink
