@@ -191,7 +191,7 @@ us of the specification. A reading taken then is not correct yet, because the co
 also counts the recharge. The wake bench also gives when the selected electrode's
 recharge falls below 1 % and 0.1 % of its 550 nA reading.
 
-.. list-table:: Recharge after a wake from 10 ms of power-down, WE1 at 1 MOhm (wake bench, extracted core, commit 4c301be with the narrow vcn2 diodes)
+.. list-table:: Recharge after a wake from 10 ms of power-down, WE1 at 1 MOhm (wake bench, extracted core, clean-clone CI run of f4bcbca)
    :header-rows: 1
 
    * - Corner
@@ -245,17 +245,18 @@ drawn layout, with every other cell from its schematic with estimated wire loads
 The corners are tt (3.3 V, 27 C), ss (3.0 V, 0 C) and ff (3.6 V, 70 C).
 
 These figures describe the channel before the replica detector and the second output
-cascode. The clean-clone CI run of 6299e1c, which has them, ended SIGNOFF FAIL for the
-channel and SIGNOFF PASS for the drawn core. In it the least phase margin fell to 41.8,
-43.9 and 39.8 deg (tt, ss, ff) against 50 (doc/failures/loop-margin-second-cascode.rst),
-the bias row's worst 3 sigma moved to -4.68 mV at ff, and the wake, channel and linearity
-(ss) runs hit their time-outs on a machine shared with other simulations, so they gave
-no figures. Its new rows: the drawn core's sink turn-on 0.08, 0.06 and 0.24 uV (within
-10 uV), the hold sink's 0.35, 0.52 and 2.50 uV, the current beyond a 5.5 nA pad 0.011,
-0.002 and 0.55 pA in both sink states (within 2.75 pA), the readout amplifier's gain
-124.5, 126.4 and 118.7 dB at 5.5 nA and 128.3, 128.6 and 125.4 dB at 550 nA, the hold
-amplifier's 110.8, 106.6 and 108.7 dB at 11 nA, the channel change to 275 nA 1.39 ms at
-tt, and the change to 5.5 nA with a 3.4 mV high arrival not settled (1.65 % at 6.6 ms).
+cascode. The clean-clone CI run of f4bcbca, which has them with the narrow vcn2 diodes
+and the fold clamps, ended SIGNOFF OPEN for the channel and SIGNOFF PASS for the drawn
+core. Over tt, ss and ff it gave the least phase margin 48.2 to 57.0 deg (missed at tt),
+the bias row -4.38 to 3.20 mV (worst at ff), the bias settle after wake 173.8 to
+411.6 us (missed at tt and ss, see the failure note "Readout oscillation after wake"),
+the first count 153.0 us, the hold-bus excursion 1.17 to 2.05 mV, the drawn core's sink
+turn-on at most 1.14 uV (within 10 uV), the hold sink's 2.28 to 3.97 uV, the current
+beyond a 5.5 nA pad 0.002 to 0.55 pA in both sink states (within 2.75 pA), the readout
+amplifier's gain 105.5 to 111.4 dB at 5.5 nA and 106.9 to 127.7 dB at 550 nA, the hold
+amplifier's 89.8 to 96.9 dB at 11 nA (missed at ss), the channel change to 275 nA 1.29 ms
+at tt, and the change to 5.5 nA with a 3.4 mV high arrival not settled (1.9 % at
+6.6 ms).
 
 .. list-table::
    :header-rows: 1

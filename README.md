@@ -29,12 +29,15 @@ regulators have a second output cascode (commit e5fef4c). The clean-clone `.ci/r
 39.8 deg (tt, ss, ff) against 50, and the wake, channel and linearity (ss) runs timed out
 on a machine shared with other simulations. Since then the second cascode's gate sits
 lower, fold clamps shorten the regulator's operating point, the hold switches carry
-dummies, and the wake bench clocks its sequencer only while it has work. In `signoff sim`
-runs of that design on the drawn core the least phase margin is 48.2, 57.0 and 52.6 deg,
-still short at tt, and the bias settle after wake is 298 us at tt and 411 us at ss
-against 300 us (failure notes "Loop margin after the second output cascode" and "Slow
-operating point and wake bench"). These rows stand in `signoff/pending`, and the datasheet
-(Results) gives the figures of the new rows.
+dummies, and the wake bench clocks its sequencer only while it has work. The clean-clone
+`.ci/run` of f4bcbca, with that design, ended SIGNOFF OPEN for the channel and SIGNOFF
+PASS for the drawn core, in 2223 s. Four rows are open: the least phase margin is 48.2 deg
+at tt (57.0 and 52.6 deg at ss and ff), the bias settle after wake 300.5 us at tt and
+411.6 us at ss against 300 us, the hold amplifier's gain 89.8 dB at ss against 90, and the
+channel change to 5.5 nA with a 3.4 mV high arrival still 1.9 % from its reading at
+6.6 ms (failure notes "Loop margin after the second output cascode" and "Readout
+oscillation after wake"). They stand in `signoff/pending`, and the datasheet (Results)
+gives the figures of the new rows.
 
 Every figure below comes from the clean-clone `.ci/run` of commit 5dfe0fb, before that
 change, which ended SIGNOFF PASS for the channel and for the drawn core. The readout core (regulator, pass
@@ -78,8 +81,8 @@ and in the datasheet (doc/datasheet.rst).
 
 After a wake from 10 ms of power-down the first count comes 153 us after wake, but the
 selected electrode's recharge (WE1 at 1 MOhm) falls below 1 % of its reading only after
-1.45, 1.39 and 1.43 ms and below 0.1 % after 2.38, 2.58 and 2.32 ms (tt, ss, ff; wake
-bench on 4c301be with the narrow vcn2 diodes, extracted core). For a first reading within
+1.45, 1.39 and 1.43 ms and below 0.1 % after 2.38, 2.58 and 2.32 ms (tt, ss, ff;
+clean-clone CI run of f4bcbca, extracted core). For a first reading within
 0.1 % program a settle of 41 at 1 MHz or 26 at 10 MHz (datasheet, Power-down and wake),
 and after a channel change the settle times of the datasheet's channel-change table.
 
