@@ -14,16 +14,24 @@ the hold bus with 45 to 55 mV, RE with 32 mV and the hold gate with 124 mV. The 
 keeps on after the converter stops at 156 us and dies away as the recharge current
 falls, to 97 mV at the gate 290 us after wake and 3 mV at 330 us. It grows from a kick,
 so the readout loop is unstable in the state that the recharge and the converter's start
-leave it in, not merely underdamped.
+leave it in, not merely underdamped. In the bench two sequencer outputs change at that
+instant, 147.8 us after wake: run rises and starts the converter, and sink falls and
+disables the readout's sink. A second scratch run of the same deck, in which the channel's
+sink input stays high from 10.4 ms on while the converter starts as before, stays quiet:
+the pads move by 0.23 mV at most 160 us after wake and by nothing measurable at 200 us.
+Disabling the sink at the recharge current is therefore what starts the oscillation, and
+the pass alone then holds it.
 
 The small-signal loop does not show it. The loops bench deck at ss with every electrode
 at 42 kOhm, so that the readout carries the wake's 13 uA, gives the readout loop 86 deg
 at a 355 kHz crossover, with either the 20 um or the 2 um vcn2 diodes. The same wake run
 with the 20 um diodes settles at 361.6 us at ss, and without the hold switches' dummies
 at 412.5 us, so neither of those changes causes it. What is left from e5fef4c is the
-replica detector, the sink's new control and the second cascodes, and a large-signal
-mode of the pass and sink at the recharge current is the likely place. It was not
-found, and the wake_bias row stands in ``signoff/pending``.
+replica detector, the sink's new control and the second cascodes. Two ways out were not
+tried: keeping the sink enabled while the converter counts, which needs the sequencer and
+its model changed, and finding why the loop without the sink holds a large-signal cycle
+that the small-signal margin does not show. The wake_bias row stands in
+``signoff/pending``.
 
 The oscillation also costs time. At ss the wake bench spends about 18,000 time points
 between the converter's stop and 400 us after wake, and the run takes close to its
