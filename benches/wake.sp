@@ -36,8 +36,9 @@ aclock_gate [clk_free d_clock_on] clk clock_gate
 
 * Where the clock runs, breakpoints every 1 us keep each step within one Verilog tick,
 * since the Icarus shim cannot go back further when ngspice rejects a step. They go on to
-* 400 us after wake, past the bias settle, which is then read on the same grid as with a
-* 1 us step. They sit half a cycle from the rising clock edges. The shim lets Icarus run
+* 400 us after wake, so that the bias settle is read on the same grid as with a 1 us step
+* wherever it comes earlier. A settle later than that is read on 10 us steps, which damp
+* any ring still left. They sit half a cycle from the rising clock edges. The shim lets Icarus run
 * only in whole ticks, so an edge just after a time point on the whole microsecond is not
 * acted on until the next tick, and every output would come a cycle late.
 vgrid_active grid_active 0 pulse(0 1 0.5u 1u 1u 1u 4u 79)
