@@ -6,13 +6,15 @@ S {}
 E {}
 T {Working-electrode regulator} -3040 -220 0 0 0.3 0.3 {}
 T {ib diode, 1 uA} -2530 38 0 0 0.2 0.2 {}
-T {tail, 2 uA} 10 38 0 0 0.2 0.2 {}
-T {pair, 200 um2 each
-more area slows the sense
-node into the readout loop} -85 270 0 0 0.2 0.2 {}
-T {folding stacks, 2 uA
-W/L 1/4 in strong inversion
-for low gm/Id, 400 um2 in all} -170 760 0 0 0.2 0.2 {}
+T {tail, 3 uA: gm for the
+loop at 5 nA} 10 38 0 0 0.2 0.2 {}
+T {pair, 800 um2 each, 16 fingers:
+weak inversion, gm/Id up for
+the loop at 5 nA and gain} -85 270 0 0 0.2 0.2 {}
+T {folding stacks, 2.5 uA
+(1 uA left for the cascodes),
+W/L 1.25/4 in strong inversion
+for low gm/Id, 500 um2 in all} -170 760 0 0 0.2 0.2 {}
 T {p cascodes
 weak inversion
 L 2u for ro} -290 230 0 0 0.2 0.2 {}
@@ -409,7 +411,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} -20 0 0 0 {name=MT
 l=4u
-w=8u
+w=12u
 ng=1
 m=1
 model=sg13_hv_pmos
@@ -417,23 +419,23 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} -140 200 0 0 {name=MA
 l=5u
-w=40u
-ng=4
+w=160u
+ng=16
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 140 200 0 1 {name=MB
 l=5u
-w=40u
-ng=4
+w=160u
+ng=16
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} -420 620 0 0 {name=MNA1
 l=10u
-w=10u
+w=12.5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -441,7 +443,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} -420 780 0 0 {name=MNA2
 l=10u
-w=10u
+w=12.5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -449,7 +451,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} -420 940 0 0 {name=MNA3
 l=10u
-w=10u
+w=12.5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -457,7 +459,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} -420 1100 0 0 {name=MNA4
 l=10u
-w=10u
+w=12.5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -465,7 +467,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 620 0 1 {name=MNB1
 l=10u
-w=10u
+w=12.5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -473,7 +475,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 780 0 1 {name=MNB2
 l=10u
-w=10u
+w=12.5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -481,7 +483,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 940 0 1 {name=MNB3
 l=10u
-w=10u
+w=12.5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -489,7 +491,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 420 1100 0 1 {name=MNB4
 l=10u
-w=10u
+w=12.5u
 ng=1
 m=1
 model=sg13_hv_nmos
@@ -1139,3 +1141,81 @@ operating point, take the
 tail's excess while the sinks
 are weak (start-up, gmin
 stepping)} -370 1500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2740 1400 0 0 {name=MHR
+l=4u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 2760 1430 2760 1470 {lab=hc}
+C {lab_pin.sym} 2760 1470 0 0 {name=lmhrd lab=hc}
+N 2760 1370 2760 1330 {lab=vdda}
+C {lab_pin.sym} 2760 1330 0 0 {name=lmhrs lab=vdda}
+N 2720 1400 2680 1400 {lab=ib}
+C {lab_pin.sym} 2680 1400 0 0 {name=lmhrg lab=ib}
+N 2760 1400 2820 1400 {lab=vdda}
+C {lab_pin.sym} 2820 1400 0 1 {name=lmhrb lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2740 1700 0 0 {name=MHD
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+N 2760 1670 2760 1630 {lab=hc}
+C {lab_pin.sym} 2760 1630 0 0 {name=lmhdd lab=hc}
+N 2760 1730 2760 1770 {lab=vssa}
+C {lab_pin.sym} 2760 1770 0 0 {name=lmhds lab=vssa}
+N 2720 1700 2680 1700 {lab=det}
+C {lab_pin.sym} 2680 1700 0 0 {name=lmhdg lab=det}
+N 2760 1700 2820 1700 {lab=vssa}
+C {lab_pin.sym} 2820 1700 0 1 {name=lmhdb lab=vssa}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3040 1400 0 0 {name=MCS
+l=0.45u
+w=10u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 3060 1430 3060 1470 {lab=cx}
+C {lab_pin.sym} 3060 1470 0 0 {name=lmcsd lab=cx}
+N 3060 1370 3060 1330 {lab=vdda}
+C {lab_pin.sym} 3060 1330 0 0 {name=lmcss lab=vdda}
+N 3020 1400 2980 1400 {lab=hc}
+C {lab_pin.sym} 2980 1400 0 0 {name=lmcsg lab=hc}
+N 3060 1400 3120 1400 {lab=vdda}
+C {lab_pin.sym} 3120 1400 0 1 {name=lmcsb lab=vdda}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3340 1400 0 0 {name=MCC
+l=20u
+w=20u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+N 3360 1430 3360 1470 {lab=cx}
+C {lab_pin.sym} 3360 1470 0 0 {name=lmccd lab=cx}
+N 3360 1370 3360 1330 {lab=cx}
+C {lab_pin.sym} 3360 1330 0 0 {name=lmccs lab=cx}
+N 3320 1400 3280 1400 {lab=gate}
+C {lab_pin.sym} 3280 1400 0 0 {name=lmccg lab=gate}
+N 3360 1400 3420 1400 {lab=cx}
+C {lab_pin.sym} 3420 1400 0 1 {name=lmccb lab=cx}
+T {high-current compensation: MHD copies the replica
+current x4 against 0.13 uA from MHR, so hc falls once
+the pass carries about 0.13 uA and MCS then ties MCC's
+well to vdda; MCC (1.1 pF, own well) loads the gate only
+then, where the control amplifier leaves the cell side
+inductive and the loop would ring; at 5 and 55 nA hc
+sits at vdda, the well floats and MCC adds next to nothing} 2700 1800 0 0 0.2 0.2 {}
+T {ref, 0.13 uA} 2800 1330 0 0 0.2 0.2 {}
+T {x4 of MDN} 2800 1770 0 0 0.2 0.2 {}
+T {switch, off at 5 nA with
+0 V across; wide and short so
+that its off leakage holds the
+floating well at vdda in DC} 3100 1330 0 0 0.2 0.2 {}
+T {20u x 20u gate} 3400 1330 0 0 0.2 0.2 {}

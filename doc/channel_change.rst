@@ -109,6 +109,18 @@ Attempts
    it is now (0ed51cd: narrow vcn2 diodes, full-width cascodes, fold clamps, 48.2 deg at
    tt) the same case leaves 1.9 % at 6.6 ms, and the 275 nA case settles in 1.29 ms.
 
+5. Larger input pair and 3 uA tail (52 to 61 deg at 110 MOhm) with the gate capacitor
+   that is switched in above 0.13 uA of pass current (see "Readout oscillation after
+   wake"): 0.60 % of the reading is left at 6.6 ms, and the 275 nA case settles in
+   1.98 ms (tt, ``signoff sim`` of the channel_change bench on the working tree that adds
+   them, extracted core). The sink drains the step at its 2.7 uA limit in 1.5 ms. The
+   pass then stays cut off for about 3 ms, with the recharge equal to the cell's own
+   5.5 nA, while the sink hands back in bursts of up to 87 nA at about 2.6 and 3.35 ms;
+   the pass takes over near 4.8 ms, and the recharge is 24 % of the reading at 5.85 ms,
+   6.4 % at 6.35 ms and 0.60 % averaged over the last 100 us. A version with a 1.7 pF capacitor switched at 0.25 uA left 0.91 %
+   and settled the 275 nA case in 2.56 ms, over the plan's 2.5 ms, because the switch
+   closed at that reading's own current.
+
 The row ``channel_change_settle_5n5`` runs the 3.4 mV high case in CI and stands in
 ``signoff/pending`` with these figures.
 

@@ -264,3 +264,18 @@ switch and one clean-clone CI run. The rows below continue the numbering.
      - The same window runs without the injected noise as its control, and the noise's
        effect is the difference of the two readings.
      - ``make sink-noise``, ``doc/sink_noise.rst``
+   * - 27
+     - The readout loop is unstable above a few microamps of pass current. The control
+       amplifier holds the solution node only up to about 4 kHz, above which the cell side
+       of the loop rises with frequency and resonates near 400 kHz, and the loop's gain
+       there grows with the pass device's transconductance. The loops bench takes only
+       550 and 5 nA, so the wake recharge's 20 uA rang at 1.85 MHz for up to 250 us
+       (wake_bias 300.5 us at tt and 411.6 us at ss) while every loop row passed.
+     - serious
+     - A gate capacitor (1.1 pF) that a comparator on the pass replica's current switches
+       in above 0.13 uA, in both regulators; the larger input pair and 3 uA tail restore
+       the 5 nA margin that the missing detector capacitance had lowered. Scratch loop
+       decks at 5 nA to 20 uA are recorded in the failure note.
+     - wake_bias row at three corners; ``channel_change`` bench at 275 nA and 5.5 nA;
+       phase_margin row with the capacitor out (110 MOhm) and in (1 MOhm); the failure
+       note "Readout oscillation after wake"

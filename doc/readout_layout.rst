@@ -18,8 +18,8 @@ It is made by ``layout/png.py`` with ``klayout -zz``.
 Floorplan
 ---------
 
-The cell is 177.6 um wide and 218.6 um high (38816 um2), as measured on the GDS that
-``make layout`` wrote for the sign-off run under Results. It has two columns of blocks
+The cell is 182.5 um wide and 254.8 um high (46626 um2 in the drawn core's sign-off),
+as measured on the GDS that ``make layout`` wrote for the sign-off run under Results. It has two columns of blocks
 with a spine of vertical Metal3 trunks between them. Each block is one well or one patch
 of substrate inside its own tap ring, and holds one to three rows of devices. Rows are
 centred in their block.
@@ -33,7 +33,7 @@ centred in their block.
      - Well or ring net
    * - left
      - pair
-     - MA, MB in a common-centroid array
+     - MA, MB in a common-centroid array of four rows
      - tail
    * - left
      - loads
@@ -46,7 +46,8 @@ centred in their block.
    * - left
      - pbias
      - the regulator's small PMOS (bias feeds, cascode biases, MV1, the reference stack
-       MRF1 to MRF4, power-down) and the mirror's MPD, MRPD and MIP
+       MRF1 to MRF4, power-down, the compensation switch's reference MHR and switch MCS)
+       and the mirror's MPD, MRPD and MIP
      - vdda
    * - left
      - vbias
@@ -63,7 +64,7 @@ centred in their block.
    * - right
      - nsmall
      - the regulator's small NMOS (filter and cascode bias, sink detector, sink drive,
-       power-down), MSINK, MVS and the mirror's MIN
+       power-down, the compensation switch's MHD), MSINK, MVS and the mirror's MIN
      - vssa
    * - right
      - inside, outside
@@ -81,6 +82,11 @@ centred in their block.
      - replica
      - the pass replica MREP (well on its source)
      - rep
+   * - right
+     - ccomp
+     - the switched gate capacitor MCC (20 um x 20 um, well on its source and drain,
+       tied to vdda by MCS above 0.13 uA of pass current)
+     - cx
 
 A device is a strip of diffusion with vertical fingers. Series stacks (MNA1 to MNA4,
 MNB1 to MNB4, MNF1 to MNF4, MRF1 to MRF4) share diffusion between their devices. Each
@@ -102,7 +108,7 @@ block.
 Common-centroid arrays
 ----------------------
 
-Both arrays have one finger per letter, two rows, and the drains at the row ends
+Both arrays have one finger per letter, the drains at the row ends
 and in the middle of each pair of like fingers. The common source (tail for the
 pair, vdda for the mirror) lies between unlike fingers.
 
@@ -114,11 +120,11 @@ pair, vdda for the mirror) lies between unlike fingers.
      - Upper row
      - A
      - B
-   * - input pair
-     - d ABBA d
-     - d BAAB d
-     - MA (4 fingers of 10u/5u)
-     - MB (4 fingers)
+   * - input pair (four rows, alternating)
+     - d ABBAABBA d
+     - d BAABBAAB d
+     - MA (16 fingers of 10u/5u)
+     - MB (16 fingers)
    * - mirror units
      - d ABBAABBA d
      - d BAABBAAB d
@@ -212,11 +218,11 @@ Every port is a label on its Metal3 trunk, at the top of the spine.
 Results
 -------
 
-From ``signoff run signoff/maumuxstat_core.toml`` on 2026-12-25 on the working tree of
-0ed51cd, with the narrow vcn2 diodes and the fold clamps MKA and MKB. The benches ran on
-the extracted netlist (capacitance only) without mismatch, and the run ended SIGNOFF
-PASS. The table gives the least and greatest value over tt (3.3 V, 27 C), ss (3.0 V,
-0 C) and ff (3.6 V, 70 C).
+From ``signoff run signoff/maumuxstat_core.toml -v`` on 2026-12-25 on the working tree
+that adds the switched gate capacitor (MHR, MHD, MCS, MCC), the four-times input pair and
+the 3 uA tail. The benches ran on the extracted netlist (capacitance only) without
+mismatch, and the run ended SIGNOFF PASS. The table gives the least and greatest value
+over tt (3.3 V, 27 C), ss (3.0 V, 0 C) and ff (3.6 V, 70 C).
 
 .. list-table::
    :header-rows: 1
@@ -226,16 +232,17 @@ PASS. The table gives the least and greatest value over tt (3.3 V, 27 C), ss (3.
    * - DRC (kit KLayout deck, front and back end and extra rules)
      - 0 errors
    * - LVS
-     - match (83 devices and 9 ports)
+     - match (84 devices, parallel ones as one, and 9 ports)
    * - core_bias_error
-     - -0.0034 to -0.0005 mV (worst at ss)
+     - -0.0022 to -0.0003 mV (worst at ss)
    * - core_sink_turn_on
-     - 0.48 to 1.14 uV (worst at ff)
+     - 0.27 to 0.65 uV (worst at ff)
    * - fault layout_finger (first MA finger on set)
      - caught by LVS
 
 The limit of core_bias_error is -5 to 5 mV. On dd751fd, before the second cascodes, the
-same row read -0.028, -0.013 and -0.108 mV. The channel configuration
+same row read -0.028, -0.013 and -0.108 mV; on 0ed51cd -0.0034 mV at worst, with 83
+devices in LVS and 38816 um2. The channel configuration
 (``signoff/maumuxstat.toml``) lists readout with this layout, so its benches
 simulate the extracted core.
 
@@ -249,5 +256,5 @@ Not done
   vdda. The dummies draw no current, so only some junction capacitance on those nets
   is overstated. The cause was not looked into.
 - The cell is not compact. The small-device blocks leave empty space, and each of the
-  four small wells (vbias, repcasc, pass and replica) takes a whole place in its
+  five small wells (vbias, repcasc, pass, replica and ccomp) takes a whole place in its
   column.

@@ -7,17 +7,17 @@
 # nets are those of the readout cell (the mirror's own pd inverter output is mpdb)
 set devices {
     MIB   pmos   4    4    1   ib     ib     vdda   vdda
-    MT    pmos   8    4    1   tail   ib     vdda   vdda
-    MA    pmos  40    5    4   fa     sense  tail   tail
-    MB    pmos  40    5    4   fb     set    tail   tail
-    MNA1  nmos  10   10    1   fa     bf     fa1    vssa
-    MNA2  nmos  10   10    1   fa1    bf     fa2    vssa
-    MNA3  nmos  10   10    1   fa2    bf     fa3    vssa
-    MNA4  nmos  10   10    1   fa3    bf     vssa   vssa
-    MNB1  nmos  10   10    1   fb     bf     fb1    vssa
-    MNB2  nmos  10   10    1   fb1    bf     fb2    vssa
-    MNB3  nmos  10   10    1   fb2    bf     fb3    vssa
-    MNB4  nmos  10   10    1   fb3    bf     vssa   vssa
+    MT    pmos  12    4    1   tail   ib     vdda   vdda
+    MA    pmos 160    5   16   fa     sense  tail   tail
+    MB    pmos 160    5   16   fb     set    tail   tail
+    MNA1  nmos  12.5  10    1   fa     bf     fa1    vssa
+    MNA2  nmos  12.5  10    1   fa1    bf     fa2    vssa
+    MNA3  nmos  12.5  10    1   fa2    bf     fa3    vssa
+    MNA4  nmos  12.5  10    1   fa3    bf     vssa   vssa
+    MNB1  nmos  12.5  10    1   fb     bf     fb1    vssa
+    MNB2  nmos  12.5  10    1   fb1    bf     fb2    vssa
+    MNB3  nmos  12.5  10    1   fb2    bf     fb3    vssa
+    MNB4  nmos  12.5  10    1   fb3    bf     vssa   vssa
     MCA   nmos  40    4    4   ca     vcn    fa     vssa
     MCB   nmos  40    4    4   cb     vcn    fb     vssa
     MCA2  nmos  40    4    4   na     vcn2   ca     vssa
@@ -44,6 +44,10 @@ set devices {
     MVS   nmos  10    8    1   vcn2   bn     vssa   vssa
     MKA   nmos   1    1    1   fa     fa     vssa   vssa
     MKB   nmos   1    1    1   fb     fb     vssa   vssa
+    MHR   pmos   0.5  4    1   hc     ib     vdda   vdda
+    MHD   nmos   2    1    1   hc     det    vssa   vssa
+    MCS   pmos  10    0.45 1   cx     hc     vdda   vdda
+    MCC   pmos  20   20    1   cx     gate   cx     cx
     MDN   nmos   0.5  1    1   det    det    vssa   vssa
     MDM   nmos  15    1    3   xd     det    vssa   vssa
     MRF1  pmos   0.3 10    1   xd     ib     rf1    vdda
@@ -95,13 +99,13 @@ set ports {set sense force iout sink ib pd vdda vssa}
 # strips: a device, a series stack sharing diffusion, a common-centroid array, or a
 # device padded with dummies to a given number of fingers. Rows are centred in their block.
 set left_blocks {
-    {pair   pmos tail {{array {MA} {MB} 2}}}
+    {pair   pmos tail {{array {MA} {MB} 4}}}
     {loads  pmos vdda {{device MPA device MTA device MTB device MPB}}}
     {mirror pmos vdda {{array {MI1 MI2 MI3 MI4} {MO1 MO2 MO3 MO4} 2}
                        {padded {MRI 10}}}}
     {pbias  pmos vdda {{device MIB device MT device MF1 device MF2 device MF3 device MLIM device MCP1 device MCP2 device MV1}
                        {stack {MRF4 MRF3 MRF2 MRF1}}
-                       {device MGP device MBP device MI1P device MI2P device MPD device MRPD device MIP}}}
+                       {device MGP device MBP device MI1P device MI2P device MPD device MRPD device MIP device MHR device MCS}}}
     {vbias  pmos v1   {{device MV2}}}
 }
 set right_blocks {
@@ -110,12 +114,13 @@ set right_blocks {
                         {device MCA2 device MCB2}}}
     {nsmall  nmos vssa {{stack {MNF1 MNF2 MNF3 MNF4} device MCN1 device MCN2 device MDN device MDM}
                         {device MSINK device MYD device MYB device MSW device MCY device MYS device MYP device MXS device MXP
-                         device MBN device MBF device MI1N device MI2N device MIN device MVS}}}
+                         device MBN device MBF device MI1N device MI2N device MIN device MVS device MHD}}}
     {inside  pmos x1   {{device MCI}}}
     {outside pmos x2   {{device MCO}}}
     {repcasc pmos xr   {{device MRC}}}
     {pass    pmos mirin {{device M1}}}
     {replica pmos rep  {{device MREP}}}
+    {ccomp   pmos cx   {{device MCC}}}
 }
 
 # geometry in um

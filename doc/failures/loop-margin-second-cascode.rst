@@ -85,13 +85,36 @@ fed twice the current through diodes twice as wide failed the same way. The NMOS
 vcn2 keeps the first cascodes out of triode but leaves the second one the whole drop near
 the top of the swing, and the gain falls to 58 to 96 dB.
 
-The design keeps the 2 um diodes with full-width cascodes, the second row of the table,
-with the fold clamps of the operating-point note added (48.2 / 57.0 / 52.6 deg in the
-loops bench with the clamps, from that note). The phase_margin row misses at tt by
-1.8 deg and stands in ``signoff/pending``, as does the hold amplifier's 89.8 dB at ss.
-With the clamps the bias row gives -4.38 mV at 3 sigma at ff (30 samples, ``signoff sim``
-on the working tree of the commit that adds them), but the clamps shift the mismatch
-draws of every device after them, so these are not the same 30 circuits as before.
+With the 2 um diodes and full-width cascodes, plus the fold clamps of the
+operating-point note, the loops bench gave 48.2 / 57.0 / 52.6 deg in the clean-clone CI
+run of f4bcbca, and the hold amplifier 89.8 dB at ss. With the clamps the bias row gave
+-4.38 mV at 3 sigma at ff, but the clamps shift the mismatch draws of every device after
+them, so these are not the same 30 circuits as before.
+
+Resolution
+----------
+
+The margin at 5 nA is set by how far above the double layer's 700 Hz zero the loop
+crosses over, so the amplifier's transconductance was raised instead of its output
+stage being cut. The input pair is four times larger (160 um / 5 um in 16 fingers, in
+four rows of the common-centroid array), which moves it deeper into weak inversion, and
+the tail carries 3 uA instead of 2 uA, with the folding stacks widened to 12.5 um so that
+the cascodes keep their 1 uA. Scratch copies of the loops deck on the drawn core (tt,
+110 MOhm) gave 47.0 deg for the design above, 52.4 deg with the larger pair alone and
+55.3 deg with both. The larger pair alone cost the loop at 1 MOhm its margin (69.9 to
+51.6 deg): that loop's gain is flat near 0 dB up to a resonance near 400 kHz, which the
+note "Readout oscillation after wake" explains, and the switched gate capacitor described
+there now holds it (77 to 87 deg in the same scratch decks).
+
+Shorter second cascodes (10 um / 1 um, the same W/L) gave 53.6 deg in a scratch deck but
+2 dB less gain, and were not taken.
+
+With these changes, ``signoff sim`` on the working tree gave a least phase margin of
+55.8 deg at tt, 64.7 deg at ss and 72.6 deg at ff (the first version of the switched
+capacitor, 1.7 pF); the hold amplifier 99.0 / 94.7 / 101.9 dB at tt / ss / ff; and the
+bias row -3.35 mV at 3 sigma at ff (30 samples). The bias margin grew because the pair's
+area went up four times. The clean-clone CI figures are in the README.
+
 Halving the p cascodes widened the hold regulator's offset spread at ff from 1.05 to
 1.36 mV over the same 30 draws, and we did not look into why. The readout regulator's
 spread at ff grew from 1.01 to 1.15 mV with the 2 um diodes in every version, and we did
