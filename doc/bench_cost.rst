@@ -1,6 +1,86 @@
 Bench cost
 ==========
 
+Latest run
+----------
+
+The clean-clone ``.ci/run`` of c9b2e48 took 2442 s of wall time on 8 cores, with nothing
+else running on the machine: the spec group 1919 s and the faults group 495 s. That is
+over the 30 minutes that CI should take. The wake bench at ss no longer rings (failure
+note "Readout oscillation after wake") and took 1457 s, against 1641 and 1729 s in the
+CI runs of f4bcbca and 2a88bb3. The spec group is longer than the wake bench because the
+channel change at 5.5 nA (564 s) started only after the other benches had filled the
+cores. Wall seconds of each run, from that run's folders (up to eight runs sharing the
+cores):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss
+     - ff
+   * - wake
+     - 846
+     - 1457
+     - 876
+   * - channel
+     - 686
+     - 893
+     - 773
+   * - linearity
+     - 515
+     - 742
+     - 455
+   * - powerup
+     - 420
+     - 312
+     - 320
+   * - loops
+     - 188
+     - 389
+     - 289
+   * - model
+     - 181
+     - 280
+     - 132
+   * - bias (30 samples)
+     - 13 at most, 290 in all
+     - 19 at most, 407 in all
+     - 14 at most, 273 in all
+   * - vddd_ok
+     - 27
+     - 33
+     - 29
+   * - noise
+     - 7
+     - 20
+     - 11
+   * - sink
+     - 17
+     - 13
+     - 18
+   * - ota_margin
+     - 11
+     - 15
+     - 12
+   * - converter (a run)
+     - 5 to 12
+     - 4 to 7
+     - 4 to 7
+   * - switches
+     - 2
+     - 1
+     - 1
+
+channel_change took 175 s for the 275 nA case and 564 s for the 5.5 nA case, the
+sequencer bench 385 s and the flow 359 s. The faults took 494 s (hold_reference, the 90
+bias samples again), 295 s (hold_early) and 170 s (threshold_vwe). The loops bench is
+still over its 60 s budget and the wake bench at ss over 900 s.
+
+Earlier runs
+------------
+
 The clean-clone ``.ci/run`` of commit 5dfe0fb took 2143 s of wall time on 8 cores, with
 the project's own tests, the rule check and the two ``signoff run`` calls, and nothing
 else ran on the machine. Its spec group took 1646 s, set by the wake bench at ss, and its

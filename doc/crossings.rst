@@ -64,7 +64,9 @@ target wrote ``2a511d1-dirty`` to ``build/crossings/commit``; no cell, bench or
 configuration differed from dd751fd. The whole run took 297 s of wall time. Other
 simulations shared the machine's eight cores during the run.
 
-The we_reg netlist is the final cell: input pair 40 um / 5 um in four fingers, folding
+The we_reg netlist of that run (not the present one: the second output cascodes, the
+replica detector, the four-times pair, the 3 uA tail and the switched gate capacitor came
+later, and the crossings were not run again on them) has an input pair 40 um / 5 um in four fingers, folding
 devices as two stacks of four 10 um / 10 um NMOS on their own bias replica (MNF1 to MNF4,
 fed by MF3), loads 20 um / 5 um in two fingers, MCN2 at 0.6 um / 10 um, and a sink driver
 whose detector node is held at vdda while sink is low. Against the earlier run on

@@ -174,6 +174,11 @@ loop's own response at 5.5 nA, a mode near 430 Hz with a damping of about 0.37, 
 needs about 6 ms to reach 0.1 %. At ss the low-arriving case settles in 6.32 ms, at ff
 neither does. The row stands on the pending list with its figures.
 
+These runs predate the larger input pair, the 3 uA tail and the switched gate capacitor,
+and ``make channel-change`` was not repeated on them. With them the CI case of a 5.5 nA
+electrode arriving 3.4 mV high leaves 0.60 % of its reading at 6.6 ms, and the nominal
+change to 275 nA settles in 1.98 ms (tt, clean-clone CI run of c9b2e48, extracted core).
+
 Power-down and wake
 ~~~~~~~~~~~~~~~~~~~
 
@@ -185,13 +190,13 @@ opens park and starts the settle time. Each double layer recharges through 190 O
 24 uA after 10 ms at 1 MOhm, decaying with 228 us.
 
 In the wake bench (all electrodes at 1 MOhm, 10 ms of power-down, transistors) every pad
-is within 1 mV of its settled bias 159 to 170 us after wake, and the first converter
-period reaches the counter 153 to 154 us after wake (Results below), both within the 300
-us of the specification. A reading taken then is not correct yet, because the converter
+is within 1 mV of its settled bias 164.8 to 187.8 us after wake, and the first converter
+period reaches the counter 153.0 us after wake (clean-clone CI run of c9b2e48, extracted
+core), both within the 300 us of the specification. A reading taken then is not correct yet, because the converter
 also counts the recharge. The wake bench also gives when the selected electrode's
 recharge falls below 1 % and 0.1 % of its 550 nA reading.
 
-.. list-table:: Recharge after a wake from 10 ms of power-down, WE1 at 1 MOhm (wake bench, extracted core, clean-clone CI run of f4bcbca)
+.. list-table:: Recharge after a wake from 10 ms of power-down, WE1 at 1 MOhm (wake bench, extracted core, clean-clone CI run of c9b2e48)
    :header-rows: 1
 
    * - Corner
@@ -199,22 +204,24 @@ recharge falls below 1 % and 0.1 % of its 550 nA reading.
      - Below 0.1 % of reading
      - First count
    * - tt
-     - 1.45 ms
-     - 2.38 ms
+     - 1.88 ms
+     - 2.21 ms
      - 153 us
    * - ss
-     - 1.39 ms
-     - 2.58 ms
+     - 1.93 ms
+     - 2.48 ms
      - 153 us
    * - ff
-     - 1.43 ms
-     - 2.32 ms
+     - 1.90 ms
+     - 2.60 ms
      - 153 us
 
-The first valid result comes about 1.3 ms before the recharge is below 1 % of the reading.
+The first valid result comes about 1.7 ms before the recharge is below 1 % of the reading.
 For a first reading within 0.1 % after such a wake, program a settle of 41 at 1 MHz
 (settle_unit 0, 64 us a unit, 2.62 ms) or 26 at 10 MHz (settle_unit 1, 102.4 us a unit,
-2.66 ms), which covers the ss figure. A longer power-down leaves a larger step and needs
+2.66 ms), which covers the ff figure. Before the switched gate capacitor (CI run of
+f4bcbca) the recharge fell below 1 % after 1.39 to 1.45 ms and below 0.1 % after 2.32 to
+2.58 ms; why the 1 % time grew was not looked into. A longer power-down leaves a larger step and needs
 more. After a channel change, use the settle times of the
 table above.
 
@@ -244,19 +251,19 @@ drawn layout, with every other cell from its schematic with estimated wire loads
 30 fixed-seed mismatch samples at each corner, and every other row is the nominal sample.
 The corners are tt (3.3 V, 27 C), ss (3.0 V, 0 C) and ff (3.6 V, 70 C).
 
-These figures describe the channel before the replica detector and the second output
-cascode. The clean-clone CI run of f4bcbca, which has them with the narrow vcn2 diodes
-and the fold clamps, ended SIGNOFF OPEN for the channel and SIGNOFF PASS for the drawn
-core. Over tt, ss and ff it gave the least phase margin 48.2 to 57.0 deg (missed at tt),
-the bias row -4.38 to 3.20 mV (worst at ff), the bias settle after wake 173.8 to
-411.6 us (missed at tt and ss, see the failure note "Readout oscillation after wake"),
-the first count 153.0 us, the hold-bus excursion 1.17 to 2.05 mV, the drawn core's sink
-turn-on at most 1.14 uV (within 10 uV), the hold sink's 2.28 to 3.97 uV, the current
-beyond a 5.5 nA pad 0.002 to 0.55 pA in both sink states (within 2.75 pA), the readout
-amplifier's gain 105.5 to 111.4 dB at 5.5 nA and 106.9 to 127.7 dB at 550 nA, the hold
-amplifier's 89.8 to 96.9 dB at 11 nA (missed at ss), the channel change to 275 nA 1.29 ms
-at tt, and the change to 5.5 nA with a 3.4 mV high arrival not settled (1.9 % at
-6.6 ms).
+These figures describe the channel before the replica detector, the second output
+cascode and the switched gate capacitor. The clean-clone CI run of c9b2e48, which has
+them, ended SIGNOFF OPEN for the channel and SIGNOFF PASS for the drawn core. Over tt,
+ss and ff it gave the least phase margin 56.3 to 63.5 deg, the bias row -3.35 to 2.24 mV
+(worst at ff), the linearity 0.211 to 0.281 %, the noise 22.4 to 24.5 pA, the bias settle
+after wake 164.8 to 187.8 us, the first count 153.0 us, the active current 44.4 uA at tt,
+the channels' spread about their mean 0.42 to 0.80 % (README, Results), the hold-bus
+excursion 0.99 to 1.91 mV, the drawn core's sink turn-on at most 0.65 uV (within 10 uV),
+the hold sink's 1.27 to 2.22 uV, the current beyond a 5.5 nA pad 0.002 to 0.55 pA in both
+sink states (within 2.75 pA), the readout amplifier's gain 109.0 to 116.4 dB at 5.5 nA and
+109.9 to 132.2 dB at 550 nA, the hold amplifier's 94.7 to 101.9 dB at 11 nA, the model
+against transistors 0.245 to 0.334 %, the channel change to 275 nA 1.98 ms at tt, and the
+change to 5.5 nA with a 3.4 mV high arrival not settled (0.60 % at 6.6 ms).
 
 .. list-table::
    :header-rows: 1

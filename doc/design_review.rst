@@ -274,7 +274,8 @@ switch and one clean-clone CI run. The rows below continue the numbering.
      - serious
      - A gate capacitor (1.1 pF) that a comparator on the pass replica's current switches
        in above 0.13 uA, in both regulators; the larger input pair and 3 uA tail restore
-       the 5 nA margin that the missing detector capacitance had lowered. Scratch loop
+       the 5 nA margin that the second output cascode had lowered and the capacitor would
+       otherwise cost. Scratch loop
        decks at 5 nA to 20 uA are recorded in the failure note.
      - wake_bias row at three corners; ``channel_change`` bench at 275 nA and 5.5 nA;
        phase_margin row with the capacitor out (110 MOhm) and in (1 MOhm); the failure

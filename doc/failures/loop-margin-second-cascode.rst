@@ -113,7 +113,10 @@ With these changes, ``signoff sim`` on the working tree gave a least phase margi
 55.8 deg at tt, 64.7 deg at ss and 72.6 deg at ff (the first version of the switched
 capacitor, 1.7 pF); the hold amplifier 99.0 / 94.7 / 101.9 dB at tt / ss / ff; and the
 bias row -3.35 mV at 3 sigma at ff (30 samples). The bias margin grew because the pair's
-area went up four times. The clean-clone CI figures are in the README.
+area went up four times. In the clean-clone CI run of c9b2e48, with the final 1.1 pF
+capacitor and switch, the least phase margin is 56.3, 63.5 and 61.0 deg (tt, ss, ff), the
+hold amplifier 94.7 to 101.9 dB (worst at ss), the readout amplifier 109.0 to 116.4 dB
+at 5.5 nA, and the bias row -3.35 mV at 3 sigma at ff.
 
 Halving the p cascodes widened the hold regulator's offset spread at ff from 1.05 to
 1.36 mV over the same 30 draws, and we did not look into why. The readout regulator's

@@ -58,8 +58,8 @@ The regulator is an integrator at those frequencies, so the loop gain is flat fr
 is 5 dB and the loop crosses over just before the resonance; at 10 uA it is 23 dB and the
 loop crosses over beyond it. The same decks with a 1 mF capacitor on the solution node
 give 84 to 88 deg at every current, which confirms the cause. Before e5fef4c the detector
-hung on the gate node and its capacitance kept that level lower; the second cascode and
-the replica detector took it off.
+hung on the gate node; whether its capacitance kept that level low enough then was not
+simulated.
 
 A larger gate capacitance alone cannot serve both ends. 1 pF more on the gate makes every
 loop from 3 to 20 uA stable (60 to 117 deg) but brings the 5 nA loop down to 13.5 deg,
@@ -125,7 +125,21 @@ and the amplifier slews it back at about 1 uA into the capacitor. The 1.1 pF cap
 switched at 0.13 uA settles that change in 1730 us and the wake in 164 us at tt. With the
 first switch (2 um / 0.5 um) the sink bench's DC sweeps at ss lost their operating point,
 because at ss and 0 C the floating well had no path to any rail that Newton could use; the
-switch is now 10 um / 0.45 um, whose off leakage gives it one.
+switch is now 10 um / 0.45 um, whose off leakage gives it one. With it the least phase
+margin at ff fell from 72.6 deg (the 1.7 pF version, ``signoff sim`` of loops) to 61.0 deg;
+the readout loop at 110 MOhm is the one that moved, and whether the switch's larger
+leakage at 70 C is the cause was not isolated.
+
+In the clean-clone CI run of c9b2e48 the bias settles 164.8, 187.8 and 166.5 us after wake
+(tt, ss, ff), the least phase margin is 56.3, 63.5 and 61.0 deg, and the wake bench at ss
+takes 1457 s instead of 1641 s. The channels' spread about their mean in the channel
+bench grew from 0.21 to 0.22 % to 0.42 to 0.80 %, because WE3 (55 nA, read 8.2 ms after a
+change from 275 nA, across the switching current) reads up to 0.77 % higher than before.
+A scratch copy of that CI run's channel deck at ff with MCS's gate tied to vdda, so that
+the capacitor stays out, reads WE3 at 10.897 kHz, against 10.969 kHz with the switch
+working and 10.885 kHz in the CI run of f4bcbca; the capacitor's hand-over at that change
+therefore leaves most of the excess. How it reaches the reading 8.2 ms later was not
+found, and the row (1 %) is met.
 
 The channel's figures after the fix are in the README and the datasheet, each with its
 run.

@@ -23,57 +23,60 @@ sg13g2_stdcell logic on 1.2 V, from 0 to 70 C.
 
 ## Results
 
-The readout's sink now takes over without a dead zone (a replica detector), and the
-regulators have a second output cascode (commit e5fef4c). The clean-clone `.ci/run` of
-6299e1c ended SIGNOFF FAIL for the channel: the least phase margin fell to 41.8, 43.9 and
-39.8 deg (tt, ss, ff) against 50, and the wake, channel and linearity (ss) runs timed out
-on a machine shared with other simulations. Since then the second cascode's gate sits
-lower, fold clamps shorten the regulator's operating point, the hold switches carry
-dummies, and the wake bench clocks its sequencer only while it has work. The clean-clone
-`.ci/run` of f4bcbca, with that design, ended SIGNOFF OPEN for the channel and SIGNOFF
-PASS for the drawn core, in 2223 s. Four rows are open: the least phase margin is 48.2 deg
-at tt (57.0 and 52.6 deg at ss and ff), the bias settle after wake 300.5 us at tt and
-411.6 us at ss against 300 us, the hold amplifier's gain 89.8 dB at ss against 90, and the
-channel change to 5.5 nA with a 3.4 mV high arrival still 1.9 % from its reading at
-6.6 ms (failure notes "Loop margin after the second output cascode" and "Readout
-oscillation after wake"). They stand in `signoff/pending`, and the datasheet (Results)
-gives the figures of the new rows.
+The readout's sink takes over without a dead zone (a replica detector), and the regulators
+have a second output cascode (commit e5fef4c). After that change the readout loop rang at
+high current: the
+control amplifier holds the solution node only up to a few kHz, so above that the cell
+side of the loop rises with frequency, and with microamps in the pass the loop crossed
+over in a resonance near 400 kHz. The wake recharge (up to 24 uA) set it ringing at
+1.85 MHz, so the bias settled only 300.5 and 411.6 us after wake at tt and ss (clean-clone
+CI run of f4bcbca). Each regulator now switches a 1.1 pF gate capacitor in once its pass
+carries more than about 0.13 uA, and a four-times input pair with a 3 uA tail restores the
+loop margin at 5.5 nA (failure notes "Readout oscillation after wake" and "Loop margin
+after the second output cascode").
 
-Every figure below comes from the clean-clone `.ci/run` of commit 5dfe0fb, before that
-change, which ended SIGNOFF PASS for the channel and for the drawn core. The readout core (regulator, pass
+The clean-clone `.ci/run` of c9b2e48, with that design, ended SIGNOFF OPEN for the channel
+and SIGNOFF PASS for the drawn core, in 2442 s, over the 30 minutes that CI should take
+(doc/bench_cost.rst). One row is open: after a change to a 5.5 nA electrode that arrives
+3.4 mV high, the recharge is still 0.60 % of the reading at 6.6 ms, where the plan asks for
+0.1 % within 6.5 ms (doc/channel_change.rst). It stands in `signoff/pending` with the
+block-level items that are not met.
+
+Every figure below comes from that run. The readout core (regulator, pass
 device and mirror) is simulated from its extracted layout, every other cell from its
 xschem schematic with estimated wire loads. The bias row is the mean and 3 sigma of 30
 fixed-seed mismatch samples at each corner; every other row is the nominal sample. The
 model row compares the real-number model, whose parameters come from block simulations
 at the same corner, with the transistor channel. The sequencer rows come from Icarus and
-from the stock OpenROAD flow, which times its own slow and fast logic corners. The rows
-of the project's own that are not met, and the stretch rows, stand in `signoff/pending`
-and in the datasheet (doc/datasheet.rst).
+from the stock OpenROAD flow, which times its own slow and fast logic corners. The
+converter, switch and supply-detector cells did not change since the run of 5dfe0fb, and
+this run gave the same figures for them. The rows of the project's own that are not met,
+and the stretch rows, stand in `signoff/pending` and in the datasheet (doc/datasheet.rst).
 
 | Row (limit) | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Bias error, 3 sigma of 30 samples (within 5 mV) | -4.27 to 3.74 mV | -4.21 to 3.73 mV | -4.41 to 3.68 mV | bias |
-| Linearity, 1/f^2-weighted line over 550, 275, 55, 5.5 nA (1 %) | 0.226 % | 0.212 % | 0.240 % | linearity |
-| Noise, 0.01 to 1 Hz at 100 MOhm (50 pA) | 30.3 pA | 29.6 pA | 31.8 pA | noise |
-| Least phase margin, 12 loop cases (50 deg) | 73.6 deg | 74.6 deg | 72.1 deg | loops |
-| Bias within 1 mV after 10 ms power-down (300 us) | 160 us | 170 us | 159 us | wake |
-| First converter period counted after wake (300 us) | 153 us | 154 us | 153 us | wake |
-| Power-down supply current, ff only (100 nA) | | | 18.3 nA | wake |
-| Active supply current, tt only (80 uA) | 41.0 uA | | | wake |
-| Worst channel against 181.8 Hz/nA, tt only (5 %) | 2.08 % | | | channel |
-| Channels against their mean (1 %) | 0.21 % | 0.19 % | 0.25 % | channel |
-| Hold-bus excursion at a change (stretch, 5 mV) | 16.6 mV | 14.2 mV | 20.3 mV | channel |
+| Bias error, 3 sigma of 30 samples (within 5 mV) | -3.25 to 2.18 mV | -3.19 to 2.16 mV | -3.35 to 2.24 mV | bias |
+| Linearity, 1/f^2-weighted line over 550, 275, 55, 5.5 nA (1 %) | 0.228 % | 0.211 % | 0.281 % | linearity |
+| Noise, 0.01 to 1 Hz at 100 MOhm (50 pA) | 22.4 to 24.5 pA over the three corners (worst ff) | | | noise |
+| Least phase margin, 12 loop cases (50 deg) | 56.3 deg | 63.5 deg | 61.0 deg | loops |
+| Bias within 1 mV after 10 ms power-down (300 us) | 164.8 us | 187.8 us | 166.5 us | wake |
+| First converter period counted after wake (300 us) | 153.0 us | 153.0 us | 153.0 us | wake |
+| Power-down supply current, ff only (100 nA) | | | 18.4 nA | wake |
+| Active supply current, tt only (80 uA) | 44.4 uA | | | wake |
+| Worst channel against 181.8 Hz/nA, tt only (5 %) | 2.25 % | | | channel |
+| Channels against their mean (1 %) | 0.42 % | 0.48 % | 0.80 % | channel |
+| Hold-bus excursion at a change (stretch, 5 mV) | 1.25 mV | 0.99 mV | 1.91 mV | channel |
 | Regulator output margin at 110 MOhm (own row, 0 mV) | 283.5 mV | 374.0 mV | 165.1 mV | ota_margin |
-| Pad move at power-up without vddd (own row, 1 mV) | 0.060 mV | 0.051 mV | 0.065 mV | powerup |
-| Channel change to 275 nA, settle to 0.1 % (own row, 2.5 ms) | 0.78 ms | | | channel_change |
+| Pad move at power-up without vddd (own row, 1 mV) | 0.103 mV | 0.102 mV | 0.108 mV | powerup |
+| Channel change to 275 nA, settle to 0.1 % (own row, 2.5 ms) | 1.98 ms | | | channel_change |
 | Converter alone at 550, 55, 5.5 nA | 98.90, 9.941, 0.9947 kHz | 89.96, 9.042, 0.9047 kHz | 109.73, 11.03, 1.103 kHz | converter |
 | Converter dead time at 550 nA (own row, 100 ns) | 46.0 ns | 53.5 ns | 44.5 ns | converter |
 | Hold switch at vwe (own row, 100 Ohm) | 58.5 Ohm | 85.5 Ohm | 50.4 Ohm | switches |
 | Force switch at vwe (own row, 2 kOhm) | 816 Ohm | 1053 Ohm | 743 Ohm | switches |
 | Supply detector current with vddd present (own row, 20 nA) | 2.78 nA | 0.12 nA | 15.7 nA | vddd_ok |
 | Supply detector rising trip (own row, 0.7 to 0.95 V) | 0.81 V | 0.85 V | 0.75 V | vddd_ok |
-| Drawn readout core, sensed pad against vwe at 550 nA, extracted (5 mV) | -0.03 mV | -0.01 mV | -0.11 mV | core |
-| Model against transistors at 55 nA (2 %) | 0.134 % | 0.165 % | 0.099 % | model |
+| Drawn readout core, sensed pad against vwe at 550 nA, extracted (5 mV) | -0.0022 to -0.0003 mV over the three corners | | | core |
+| Model against transistors at 55 nA (2 %) | 0.245 to 0.334 % over the three corners (worst ss) | | | model |
 | Sequencer bench around the model, failed checks (0) | 0 of 19,632 | | | sequencer |
 | Sequencer outputs unknown after reset (0) | 0 | | | sequencer |
 | Sequencer setup and hold slack at 10 MHz, worst of slow and fast, 5 % derate (0 ns) | 74.40 and 0.112 ns | | | flow |
@@ -81,12 +84,20 @@ and in the datasheet (doc/datasheet.rst).
 
 After a wake from 10 ms of power-down the first count comes 153 us after wake, but the
 selected electrode's recharge (WE1 at 1 MOhm) falls below 1 % of its reading only after
-1.45, 1.39 and 1.43 ms and below 0.1 % after 2.38, 2.58 and 2.32 ms (tt, ss, ff;
-clean-clone CI run of f4bcbca, extracted core). For a first reading within
+1.88, 1.93 and 1.90 ms and below 0.1 % after 2.21, 2.48 and 2.60 ms (tt, ss, ff;
+clean-clone CI run of c9b2e48, extracted core). For a first reading within
 0.1 % program a settle of 41 at 1 MHz or 26 at 10 MHz (datasheet, Power-down and wake),
 and after a channel change the settle times of the datasheet's channel-change table.
 
-The drawn core is 177.6 um by 218.6 um, clean in the kit's DRC, matched by LVS and clean
+In the channel bench the channels spread by 0.42 to 0.80 % around their mean, against
+0.21 to 0.22 % in the CI run of f4bcbca: WE3 (55 nA, read 8.2 ms after the change from
+WE2 at 275 nA) now reads 0.22 to 0.77 % higher than it did, while the linearity bench,
+which reads 55 nA without a change, gives the same slope as at the other currents. With
+the switched capacitor held out, a scratch copy of the ff run reads WE3 within 0.11 % of
+its f4bcbca figure, so the capacitor's hand-over at that change leaves most of the excess;
+how was not found. The row (1 %) is met.
+
+The drawn core is 182.5 um by 254.8 um, clean in the kit's DRC, matched by LVS and clean
 in the project's own LU.b and wide-metal check (doc/readout_layout.rst,
 doc/rule_checks.rst). CI applies four planted faults to copies of the project, and each
 turns its row from passing to failing: the hold regulator taking vref as its reference
