@@ -118,11 +118,14 @@ boundary to the next one seen through its synchroniser, so a reading is
     f = 2^gate_log2 x f_clk / cycles
 
 and the cell current follows from the converter's line, f = f0 + S x I. The design gain S
-is 181.8 Hz/nA (100 kHz at 550 nA). Gain trim is later work, so the gain of a given die
-is known to the 5 % of the function_typ row. Each gate starts where the last one ended,
-so consecutive readings share their end points and the mean of N readings is off by 1/N
-count at most. One count is 1 / cycles of the reading. For example, 5.5 nA at 1 MHz with
-gate_log2 8 gives about 259700 cycles in 260 ms, a step of 3.9 ppm (model records).
+is 181.8 Hz/nA (100 kHz at 550 nA). Gain trim is later work. At tt the gain is within the
+5 % of the function_typ row, but it follows the MIM capacitor's corner. The converter
+alone runs at 89.96 kHz at ss and 109.73 kHz at ff for 550 nA (converter rows of the
+Results table), so over the corners the gain moves by about -10 % to +10 %, and the gain
+of a given die is known only after a calibration. Each gate starts where the last one
+ended, so consecutive readings share their end points and the mean of N readings is off by
+1/N count at most. One count is 1 / cycles of the reading. For example, 5.5 nA at 1 MHz
+with gate_log2 8 gives about 259700 cycles in 260 ms, a step of 3.9 ppm (model records).
 
 valid rises with the first reading after the settle time and stays high while readings
 follow one another. In scan mode the sequencer moves to the next electrode after each
@@ -168,6 +171,11 @@ change bench, extracted core, commit e5fef4c, doc/channel_change.rst):
      - none found
      - none found
 
+These settles cover the recharge alone, and the sink's hand-over as the converter is
+released still pulls the first readings low (Power-down and wake), so after a change from
+WE1 at 550 nA to WE2 at 275 nA at tt, with the nominal sample and a settle of 4 at 1 MHz
+(settle_unit 1), the first reading over 4 converter periods was low by more than 0.1 %.
+
 A change to a 5.5 nA electrode with the nominal sample settles in 3.11 ms. With a 3
 sigma step the recharge is drained within about 1.4 ms, and the rest is the readout
 loop's own response at 5.5 nA, a mode near 430 Hz with a damping of about 0.37, which
@@ -189,14 +197,17 @@ hold switches and the selected electrode's force and sense switches after 16 clk
 opens park and starts the settle time. Each double layer recharges through 190 Ohm, up to
 24 uA after 10 ms at 1 MOhm, decaying with 228 us.
 
-In the wake bench (all electrodes at 1 MOhm, 10 ms of power-down, transistors) every pad
-is within 1 mV of its settled bias 164.8 to 187.8 us after wake, and the first converter
-period reaches the counter 153.0 us after wake (clean-clone CI run of c9b2e48, extracted
-core), both within the 300 us of the specification. A reading taken then is not correct yet, because the converter
-also counts the recharge. The wake bench also gives when the selected electrode's
-recharge falls below 1 % and 0.1 % of its 550 nA reading.
+In the wake bench (all electrodes at 1 MOhm, 10 ms of power-down, transistors, a settle of
+2 at 1 MHz with settle_unit 0) every pad is within 1 mV of its settled bias 164.8 to 187.8
+us after wake, and the first converter period reaches the counter 153.0 us after wake
+(clean-clone CI run of c9b2e48, extracted core), both within the 300 us of the
+specification. Counting starts about 16 clk cycles plus the programmed settle after wake,
+so a longer settle, such as one that covers the recharge below, starts it later than the
+300 us of the specification. A reading taken then is not correct yet, because the
+converter also counts the recharge. The wake bench also gives when the selected
+electrode's recharge falls below 1 % and 0.1 % of its 550 nA reading.
 
-.. list-table:: Recharge after a wake from 10 ms of power-down, WE1 at 1 MOhm (wake bench, extracted core, clean-clone CI run of c9b2e48)
+.. list-table:: Recharge after a wake from 10 ms of power-down, WE1 at 1 MOhm, settle of 2 at 1 MHz (wake bench, extracted core, clean-clone CI run of c9b2e48)
    :header-rows: 1
 
    * - Corner
@@ -216,14 +227,24 @@ recharge falls below 1 % and 0.1 % of its 550 nA reading.
      - 2.60 ms
      - 153 us
 
-The first valid result comes about 1.7 ms before the recharge is below 1 % of the reading.
-For a first reading within 0.1 % after such a wake, program a settle of 41 at 1 MHz
-(settle_unit 0, 64 us a unit, 2.62 ms) or 26 at 10 MHz (settle_unit 1, 102.4 us a unit,
-2.66 ms), which covers the ff figure. Before the switched gate capacitor (CI run of
-f4bcbca) the recharge fell below 1 % after 1.39 to 1.45 ms and below 0.1 % after 2.32 to
-2.58 ms; why the 1 % time grew was not looked into. A longer power-down leaves a larger step and needs
-more. After a channel change, use the settle times of the
-table above.
+With the bench's settle the first valid result comes about 1.7 ms before the recharge is
+below 1 % of the reading. A settle of 41 at 1 MHz (settle_unit 0, 64 us a unit, 2.62 ms)
+or 26 at 10 MHz (settle_unit 1, 102.4 us a unit, 2.66 ms) covers the ff recharge figure.
+It does not by itself give a first reading within 0.1 %. The sequencer turns the class-B
+sink off in the same clk cycle in which it releases the converter, and while the pass
+takes the current back from the sink the mirror output runs low for the first part of the
+count. After such a wake with a settle of 41 at 1 MHz and gate_log2 2, the first reading
+over 4 converter periods was low by more than 0.1 % at ss (3.0 V) at 0 C and at 70 C, and
+within 0.1 % at tt and ff. The same release without a wake or a change gives the same low
+first readings, and with the sink kept off it gives none. These cases were run on the
+whole channel on transistors with the sequencer, outside the project's benches. None of
+the benches reads the first reading after a settle, and no gate length or number of
+readings to discard that avoids the dip has been measured. Before the switched gate
+capacitor (CI run of f4bcbca) the recharge fell below 1 % after 1.39 to 1.45 ms and below
+0.1 % after 2.32 to 2.58 ms; why the 1 % time grew was not looked into. A longer
+power-down leaves a larger step and needs more. After a channel change, the settle times
+of the table above cover the recharge where it gives one, with the same hand-over at the
+release.
 
 At wake the control amplifier's first response moves the solution, and the pad bias
 against RE swings from -0.12 V to +0.73 V for about 16 us, while the working electrodes'
@@ -251,19 +272,20 @@ drawn layout, with every other cell from its schematic with estimated wire loads
 30 fixed-seed mismatch samples at each corner, and every other row is the nominal sample.
 The corners are tt (3.3 V, 27 C), ss (3.0 V, 0 C) and ff (3.6 V, 70 C).
 
-These figures describe the channel before the replica detector, the second output
-cascode and the switched gate capacitor. The clean-clone CI run of c9b2e48, which has
-them, ended SIGNOFF OPEN for the channel and SIGNOFF PASS for the drawn core. Over tt,
-ss and ff it gave the least phase margin 56.3 to 63.5 deg, the bias row -3.35 to 2.24 mV
-(worst at ff), the linearity 0.211 to 0.281 %, the noise 22.4 to 24.5 pA, the bias settle
-after wake 164.8 to 187.8 us, the first count 153.0 us, the active current 44.4 uA at tt,
-the channels' spread about their mean 0.42 to 0.80 % (README, Results), the hold-bus
-excursion 0.99 to 1.91 mV, the drawn core's sink turn-on at most 0.65 uV (within 10 uV),
-the hold sink's 1.27 to 2.22 uV, the current beyond a 5.5 nA pad 0.002 to 0.55 pA in both
-sink states (within 2.75 pA), the readout amplifier's gain 109.0 to 116.4 dB at 5.5 nA and
-109.9 to 132.2 dB at 550 nA, the hold amplifier's 94.7 to 101.9 dB at 11 nA, the model
-against transistors 0.245 to 0.334 %, the channel change to 275 nA 1.98 ms at tt, and the
-change to 5.5 nA with a 3.4 mV high arrival not settled (0.60 % at 6.6 ms).
+These figures describe the channel before the replica detector, the second output cascode
+and the switched gate capacitor. The clean-clone CI run of c9b2e48, which has them, ended
+SIGNOFF OPEN for the channel and SIGNOFF PASS for the drawn core. Over tt, ss and ff it
+gave the least phase margin 56.3 to 63.5 deg, the bias row -3.35 to 2.24 mV (worst at ff),
+the linearity 0.211 to 0.281 %, the noise 22.4 to 24.5 pA, the bias settle after wake
+164.8 to 187.8 us, the first count 153.0 us with a settle of 2 at 1 MHz, the active
+current 44.4 uA at tt, the channels' spread about their mean 0.42 to 0.80 % (README,
+Results), the hold-bus excursion 0.99 to 1.91 mV, the drawn core's sink turn-on at most
+0.65 uV (within 10 uV), the hold sink's 1.27 to 2.22 uV, the current beyond a 5.5 nA pad
+0.002 to 0.55 pA in both sink states (within 2.75 pA), the readout amplifier's gain 109.0
+to 116.4 dB at 5.5 nA and 109.9 to 132.2 dB at 550 nA, the hold amplifier's 94.7 to 101.9
+dB at 11 nA, the model against transistors 0.245 to 0.334 %, the channel change to 275 nA
+1.98 ms at tt, and the change to 5.5 nA with a 3.4 mV high arrival not settled (0.60 % at
+6.6 ms).
 
 .. list-table::
    :header-rows: 1
@@ -305,7 +327,7 @@ change to 5.5 nA with a 3.4 mV high arrival not settled (0.60 % at 6.6 ms).
      - 159 us
      - extracted
      - wake
-   * - First converter period counted after wake (300 us)
+   * - First converter period counted after wake, settle of 2 at 1 MHz (300 us)
      - 153 us
      - 154 us
      - 153 us

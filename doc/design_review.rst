@@ -244,8 +244,8 @@ switch and one clean-clone CI run. The rows below continue the numbering.
        3 % of a 550 nA reading then, and a user who takes the first valid result is misled.
      - serious (misleads)
      - The wake bench also prints when the selected electrode's recharge falls below 1 %
-       and 0.1 % of its reading, and the datasheet gives the settle that the sequencer
-       needs for a correct first reading.
+       and 0.1 % of its reading, and the datasheet gives the settle that covers the
+       recharge.
      - wake bench figures ``recharge_1pct_us`` and ``recharge_01pct_us``; datasheet,
        power-down and wake
    * - 25
@@ -280,3 +280,9 @@ switch and one clean-clone CI run. The rows below continue the numbering.
      - wake_bias row at three corners; ``channel_change`` bench at 275 nA and 5.5 nA;
        phase_margin row with the capacitor out (110 MOhm) and in (1 MOhm); the failure
        note "Readout oscillation after wake"
+   * - 28
+     - The datasheet promised a 0.1 % first reading after the recharge settle, 5 %
+       untrimmed gain over corners, and a 153 us first count at any settle.
+     - moderate (misleads)
+     - Claims narrowed to what was run.
+     - datasheet and README text

@@ -60,7 +60,7 @@ and the stretch rows, stand in `signoff/pending` and in the datasheet (doc/datas
 | Noise, 0.01 to 1 Hz at 100 MOhm (50 pA) | 22.4 to 24.5 pA over the three corners (worst ff) | | | noise |
 | Least phase margin, 12 loop cases (50 deg) | 56.3 deg | 63.5 deg | 61.0 deg | loops |
 | Bias within 1 mV after 10 ms power-down (300 us) | 164.8 us | 187.8 us | 166.5 us | wake |
-| First converter period counted after wake (300 us) | 153.0 us | 153.0 us | 153.0 us | wake |
+| First converter period counted after wake, settle of 2 at 1 MHz (300 us) | 153.0 us | 153.0 us | 153.0 us | wake |
 | Power-down supply current, ff only (100 nA) | | | 18.4 nA | wake |
 | Active supply current, tt only (80 uA) | 44.4 uA | | | wake |
 | Worst channel against 181.8 Hz/nA, tt only (5 %) | 2.25 % | | | channel |
@@ -82,12 +82,15 @@ and the stretch rows, stand in `signoff/pending` and in the datasheet (doc/datas
 | Sequencer setup and hold slack at 10 MHz, worst of slow and fast, 5 % derate (0 ns) | 74.40 and 0.112 ns | | | flow |
 | Sequencer routing violations (0) | 0 | | | flow |
 
-After a wake from 10 ms of power-down the first count comes 153 us after wake, but the
-selected electrode's recharge (WE1 at 1 MOhm) falls below 1 % of its reading only after
-1.88, 1.93 and 1.90 ms and below 0.1 % after 2.21, 2.48 and 2.60 ms (tt, ss, ff;
-clean-clone CI run of c9b2e48, extracted core). For a first reading within
-0.1 % program a settle of 41 at 1 MHz or 26 at 10 MHz (datasheet, Power-down and wake),
-and after a channel change the settle times of the datasheet's channel-change table.
+After a wake from 10 ms of power-down, with the wake bench's settle of 2 at 1 MHz, the
+first count comes 153 us after wake, but the selected electrode's recharge (WE1 at 1 MOhm)
+falls below 1 % of its reading only after 1.88, 1.93 and 1.90 ms and below 0.1 % after
+2.21, 2.48 and 2.60 ms (tt, ss, ff; clean-clone CI run of c9b2e48, extracted core). A
+settle of 41 at 1 MHz or 26 at 10 MHz covers that recharge, and the datasheet's
+channel-change table gives the settle that covers a change where one was found, but
+neither gives a first reading within 0.1 % by itself. The sequencer turns the class-B sink
+off as it releases the converter, and the hand-over pulls the first readings low
+(datasheet, Power-down and wake).
 
 In the channel bench the channels spread by 0.42 to 0.80 % around their mean, against
 0.21 to 0.22 % in the CI run of f4bcbca: WE3 (55 nA, read 8.2 ms after the change from
